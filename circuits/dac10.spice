@@ -1,0 +1,50 @@
+* Top level of the 10-bit segmented R-2R DAC
+.include thermo_decoder.spice
+.include dac_core.spice
+.include opamp.spice
+
+* DAC with the op-amp's output (drive) apart from the loaded output (out), and its inverting input
+* (inverting) apart from the summing node (sum), so that a testbench can break the loop at either
+* place. dac10 joins each pair.
+.subckt dac10_loop vdd vss vref vcm vret ibias drive out inverting sum
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
++ trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
++ trim7_0 trim7_1 trim7_2 trim7_3
+
+* decoder and skewed switch drivers
+xdecoder vdd vss code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7
++ sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6
++ thermo_decoder
+
+* ladder, trim legs and feedback resistor
+xcore vdd vss vref vret sum out
++ sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7
++ sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6
++ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
++ trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
++ trim7_0 trim7_1 trim7_2 trim7_3
++ dac_core
+
+xopamp vdd vss vcm inverting drive ibias opamp
+
+* estimated wire loads between blocks (not drawn yet)
+cwire_sum sum vss 30f
+cwire_out out vss 50f
+cwire_drive drive vss 20f
+cwire_inverting inverting vss 10f
+.ends dac10_loop
+
+.subckt dac10 vdd vss vref vcm vret ibias out
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
++ trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
++ trim7_0 trim7_1 trim7_2 trim7_3
+xloop vdd vss vref vcm vret ibias out out sum sum
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
++ trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
++ trim7_0 trim7_1 trim7_2 trim7_3
++ dac10_loop
+.ends dac10
