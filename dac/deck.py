@@ -1,0 +1,88 @@
+"""Decks for the whole DAC on transistors and for its network model, with the testbench's pins."""
+
+import re
+from pathlib import Path
+
+from . import ladder
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+BENCHES = ROOT / "benches"
+PRECISION = ".option reltol=1e-6 vntol=1e-9 abstol=1e-13"
+
+
+def top_level():
+    """circuits/dac10.spice without its includes, since the bench's netlist brings the cells."""
+    text = (CIRCUITS / "dac10.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def code_pins(vdig):
+    lines = []
+    for bit in range(ladder.BITS - 1, -1, -1):
+        lines += [f"vcode{bit} code{bit}_pin 0 0", f"rcode{bit} code{bit}_pin code{bit} 1k"]
+    return lines
+
+
+def dut():
+    pins = " ".join(f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1))
+    trims = " ".join(f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(4))
+    return f"xdut vdd 0 vref vcm vret ibias out {pins} {trims} dac10"
+
+
+def set_code(code, vdig):
+    """Control lines that put a code on the pins."""
+    return [f"alter vcode{bit} dc = {vdig * ((code >> bit) & 1):g}" for bit in range(ladder.BITS)]
+
+
+def set_trim(leg, trim, vdig):
+    return [f"alter vtrim{leg}_{bit} dc = {vdig * ((trim >> bit) & 1):g}" for bit in range(4)]
+
+
+def set_trims(codes, vdig):
+    return [line for leg, trim in enumerate(codes, start=1) for line in set_trim(leg, trim, vdig)]
+
+
+def transistor_deck(title, header, netlist, vdig, control, conditions=()):
+    """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts."""
+    fixture = (BENCHES / "fixture.spice").read_text()
+    lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', PRECISION,
+             top_level(), fixture, *code_pins(vdig), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_deck(title, parameters, control, vref_resistance=10, vcm_resistance=10, vret_resistance=1):
+    """The network model on the testbench's pins, whose source resistances are those of benches/fixture.spice."""
+    values = " ".join(f"{name}={value:.12g}" for name, value in parameters.items())
+    lines = [f"* {title}", ".option reltol=1e-8 vntol=1e-9 abstol=1e-12",
+             "vreference reference 0 0.4", f"rreference reference vref {vref_resistance:g}",
+             "vcommon common 0 1.4", f"rcommon common vcm {vcm_resistance:g}",
+             "vreturn return 0 1.4", f"rreturn return vret {vret_resistance:g}",
+             ".model network dac10_model " + values,
+             "nmodel vref vcm vret out network code=0",
+             ".control", "set numdgt=12", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sweep_control(filename, setter):
+    """Control lines that run an operating point at each of the 1024 codes and write out to a file."""
+    lines = ["set wr_singlescale", "set appendwrite", f"shell rm -f {filename}"]
+    for code in range(ladder.CODES):
+        lines += [*setter(code), "op", f"wrdata {filename} v(out)"]
+    return lines
+
+
+def model_code(code):
+    return [f"alter nmodel code = {code}"]
+
+
+def model_trims(codes):
+    return [f"alter nmodel trim{leg} = {trim}" for leg, trim in enumerate(codes, start=1)]
+
+
+def print_value(name, expression):
+    return [f"let {name} = {expression}", f"print {name}"]
+
+
+def safe(name):
+    return re.sub(r"\W", "_", name)

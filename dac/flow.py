@@ -1,0 +1,94 @@
+"""Runs shared by the linearity and agreement benches: trim search, extraction, model and transistor sweeps."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import extract, ladder, model, spice, trim
+from .deck import ROOT, print_value, set_code, set_trim, set_trims, sweep_control, transistor_deck
+from .waveform import read_columns
+
+TRIM_TEMPERATURE = 27.0
+TRIM_SUPPLY = 3.3
+
+
+class Bench:
+    """One corner and sample, as signoff describes it in the environment."""
+
+    def __init__(self, environment=os.environ):
+        try:
+            self.folder = Path(environment["SIGNOFF_DIR"])
+            self.header = Path(environment["SIGNOFF_HEADER"])
+            self.netlist = Path(environment["SIGNOFF_NETLIST"])
+            self.supply = float(environment["SIGNOFF_VDD"])
+            self.temperature = float(environment["SIGNOFF_TEMP"])
+        except KeyError as error:
+            raise SystemExit(f"the bench needs {error.args[0]} in its environment") from None
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SystemExit(f"{path} does not exist")
+        self.environment = spice_environment(environment)
+
+    def run(self, deck, name):
+        return spice.run(deck, self.folder, name, environment=self.environment)
+
+
+def spice_environment(environment):
+    """ngspice's start-up file: signoff's where it gives one, else one written here with the model."""
+    if environment.get("SPICE_USERINIT_DIR"):
+        return dict(environment)
+    folder = ROOT / "build" / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join([
+        "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa",
+        f"osdi '{ROOT / 'build' / 'dac10_model.osdi'}'"]) + "\n")
+    return dict(environment, SPICE_USERINIT_DIR=str(folder))
+
+
+def measure_for_trim(bench):
+    """Outputs at the trim conditions: zero, each binary bit, each thermometer code and leg 1's trim table."""
+    vdig = TRIM_SUPPLY
+    control = ["op"] + print_value("trim_vdd", "v(vdd)") + print_value("trim_vcm", "v(vcm)")
+    control += set_trims([trim.NOMINAL] * ladder.LEGS, vdig)
+    for code in trim.measured_codes():
+        control += set_code(code, vdig) + ["op"] + print_value(f"out_{code:04d}", "v(out)")
+    control += set_code(ladder.SEGMENT, vdig)
+    for code in range(trim.TRIM_CODES):
+        control += set_trim(1, code, vdig) + ["op"] + print_value(f"table_{code:02d}", "v(out)")
+    conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}"]
+    deck = transistor_deck("Trim measurement at 27 C and 3.3 V", bench.header, bench.netlist, vdig, control, conditions)
+    log = bench.run(deck, "trim")
+    spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)
+    found = spice.values(log)
+    codes = trim.measured_codes()
+    outputs = dict(zip(codes, spice.require(found, [f"out_{code:04d}" for code in codes])))
+    table = spice.require(found, [f"table_{code:02d}" for code in range(trim.TRIM_CODES)])
+    (vcm,) = spice.require(found, ["trim_vcm"])
+    return trim.Measurement(vcm=vcm, outputs=outputs, leg_table=table)
+
+
+def extract_model(bench, trim_codes):
+    control = extract.control(bench.supply, trim_codes)
+    deck = transistor_deck("Model parameters at the corner", bench.header, bench.netlist, bench.supply, control)
+    found = spice.values(bench.run(deck, "extract"))
+    spice.require(found, extract.names())
+    return extract.parameters(found)
+
+
+def model_levels(bench, parameters, trim_codes, name):
+    return model.levels(parameters, trim_codes, bench.folder, name, environment=bench.environment)
+
+
+def transistor_levels(bench, trim_codes, name):
+    vdig = bench.supply
+    control = set_trims(trim_codes, vdig) + sweep_control(f"{name}.txt", lambda code: set_code(code, vdig))
+    bench.run(transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control), name)
+    return sweep_levels(bench.folder / f"{name}.txt")
+
+
+def sweep_levels(path):
+    levels = read_columns(path, 2)[:, -1]
+    if len(levels) != ladder.CODES:
+        raise spice.SimulationError(f"{path} holds {len(levels)} codes, not {ladder.CODES}")
+    return np.asarray(levels)

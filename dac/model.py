@@ -1,0 +1,47 @@
+"""Runs of the Verilog-A network model (model/dac10_model.va) over every code."""
+
+from . import ladder, spice
+from .deck import model_code, model_deck, model_trims, sweep_control
+from .waveform import read_columns
+
+UNIT = 40e3
+
+
+def ideal_parameters(vos=0.0, section=4.65e3, trims=(264e3, 132e3, 66e3, 33e3)):
+    """An ideal ladder of unit UNIT with the design's trim section: every leg is exactly 2R at code 7."""
+    section_at_nominal = 1.0 / (1.0 / section + sum(1.0 / value for value in trims[:3]))
+    switch = 1e-3
+    found = {}
+    for leg in range(1, ladder.LEGS + 1):
+        found |= {f"t{leg}_section": section, f"t{leg}_leg": 2 * UNIT - section_at_nominal,
+                  f"t{leg}_sum": switch, f"t{leg}_ret": switch}
+        found |= {f"t{leg}_trim{bit}": value for bit, value in enumerate(trims)}
+    found["top_series"] = UNIT
+    for bit in range(ladder.BINARY_BITS):
+        found |= {f"b{bit}_leg": 2 * UNIT, f"b{bit}_sum": switch, f"b{bit}_ret": switch}
+    found |= {f"s{bit}_series": UNIT for bit in range(1, ladder.BINARY_BITS)}
+    found |= {"termination_leg": 2 * UNIT, "termination_switch": switch}
+    found |= {"feedback": 2 * UNIT / 8, "gain": 1e7, "rout": 1e-3, "vos": vos}
+    return found
+
+
+def levels(parameters, trim_codes, folder, name, environment=None, **resistances):
+    """Output of every code, trims held at trim_codes."""
+    control = model_trims(trim_codes) + sweep_control(f"{name}.txt", model_code)
+    spice.run(model_deck(f"Network model, {name}", parameters, control, **resistances), folder, name, environment=environment)
+    found = read_columns(folder / f"{name}.txt", 2)[:, -1]
+    if len(found) != ladder.CODES:
+        raise spice.SimulationError(f"{name}.txt holds {len(found)} codes, not {ladder.CODES}")
+    return found
+
+
+def outputs(parameters, settings, folder, name, environment=None, **resistances):
+    """Output at each (code, trim codes) setting, in order."""
+    control = ["set wr_singlescale", "set appendwrite", f"shell rm -f {name}.txt"]
+    for code, trims in settings:
+        control += model_trims(trims) + model_code(code) + ["op", f"wrdata {name}.txt v(out)"]
+    spice.run(model_deck(f"Network model, {name}", parameters, control, **resistances), folder, name, environment=environment)
+    found = read_columns(folder / f"{name}.txt", 2)[:, -1]
+    if len(found) != len(settings):
+        raise spice.SimulationError(f"{name}.txt holds {len(found)} outputs, not {len(settings)}")
+    return found

@@ -1,0 +1,74 @@
+"""Running ngspice in batch mode and reading what it printed."""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .metrics import MeasurementError
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open|^Undefined parameter|singular matrix|Too (few|many) parameters")
+ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or printed nothing that could be read."""
+
+
+def run(deck, folder, name, timeout=600, environment=None):
+    """Write the deck, run ngspice on it in the folder, and return the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=dict(environment or os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"ngspice ran longer than {timeout} s on {path}") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        raise SimulationError(f"ngspice failed on {path} (exit {done.returncode}): {errors[:3]}")
+    return log
+
+
+def values(log):
+    """{name: last value} of every 'name = number' line."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    return found
+
+
+def require(found, names):
+    """The named values, in order; a name that ngspice did not print, or printed as no number, fails."""
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"ngspice printed no value for {missing[:5]}{' and more' if len(missing) > 5 else ''}")
+    numbers = [found[name] for name in names]
+    if not all(math.isfinite(number) for number in numbers):
+        raise SimulationError("ngspice printed a value that is not a finite number")
+    return numbers
+
+
+def check_conditions(log, temperature, supply, supply_name="trim_vdd"):
+    """Fail unless every analysis in the log ran at the temperature and the printed supply is the one asked for."""
+    temperatures = {float(value) for value in ANALYSIS_TEMPERATURE.findall(log)}
+    if not temperatures:
+        raise MeasurementError("the log shows no analysis, so its temperature is unknown")
+    if any(abs(value - temperature) > 0.01 for value in temperatures):
+        raise MeasurementError(f"the log ran at {sorted(temperatures)} C, not {temperature} C")
+    printed = values(log).get(supply_name)
+    if printed is None:
+        raise MeasurementError(f"the log does not print {supply_name}")
+    if abs(printed - supply) > 1e-6:
+        raise MeasurementError(f"the log ran at {supply_name} = {printed} V, not {supply} V")
+    return sorted(temperatures)[0], printed

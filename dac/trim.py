@@ -1,0 +1,138 @@
+"""Trim search: leg weights from measured outputs, offset removal with the ratio model, and the code picker."""
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import ladder
+from .metrics import MeasurementError, dnl, inl
+
+NOMINAL = 7
+TRIM_CODES = 16
+
+
+def measured_codes():
+    """Codes whose outputs the search needs: zero, each binary bit alone and each thermometer code."""
+    return [0] + [1 << bit for bit in range(ladder.BINARY_BITS)] + [ladder.SEGMENT * legs for legs in range(1, ladder.LEGS + 1)]
+
+
+@dataclass
+class Measurement:
+    """Outputs of one sample at the trim conditions, every leg at the nominal code unless stated."""
+
+    vcm: float
+    outputs: dict
+    leg_table: list  # output at code 128 with leg 1 at trim codes 0 to 15
+    return_resistance: float = 1.0
+    reference_current: float = 100e-6
+    feedback_ratio: float = 1.0 / 8.0  # Rf over one leg
+    conductance: np.ndarray = field(default=None, repr=False)
+
+    def __post_init__(self):
+        missing = [code for code in measured_codes() if code not in self.outputs]
+        if missing:
+            raise MeasurementError(f"outputs at codes {missing} are missing")
+        if len(self.leg_table) != TRIM_CODES:
+            raise MeasurementError(f"the leg table needs {TRIM_CODES} outputs, got {len(self.leg_table)}")
+        numbers = [self.vcm, *self.outputs.values(), *self.leg_table]
+        if not np.all(np.isfinite(np.asarray(numbers, dtype=float))):
+            raise MeasurementError("a measured output is not a finite number")
+        if self.conductance is None:
+            self.conductance = np.array([ladder.output_conductance(code) for code in range(ladder.CODES)])
+
+
+def offset(measurement):
+    """Op-amp offset, from the output at code zero, where no leg loads the summing node."""
+    return measurement.outputs[0] - measurement.vcm
+
+
+def offset_term(measurement, code):
+    """Output moved by the offset and by the return-pin drop, each acting through the ladder.
+
+    The offset raises the summing node alone, so it meets the output conductance Gout. The return
+    drop lowers vret alone, which is the same as raising both nodes (the on-legs' share of the
+    reference conductance, code/128 legs) less raising vret, so it meets Gout - code/128.
+    """
+    return_drop = measurement.return_resistance * measurement.reference_current * (ladder.CODES - code) / ladder.CODES
+    common = code / ladder.SEGMENT
+    conductance = measurement.conductance[code]
+    return measurement.feedback_ratio * (offset(measurement) * conductance + return_drop * (conductance - common))
+
+
+def weight(measurement, code, output=None):
+    """Output above code zero with the offset removed."""
+    level = measurement.outputs[code] if output is None else output
+    return level - measurement.outputs[0] - offset_term(measurement, code)
+
+
+def weights(measurement):
+    """Binary bit weights, thermometer leg weights at the nominal code, and leg weight against trim code relative to nominal."""
+    binary = np.array([weight(measurement, 1 << bit) for bit in range(ladder.BINARY_BITS)])
+    cumulative = [0.0] + [weight(measurement, ladder.SEGMENT * legs) for legs in range(1, ladder.LEGS + 1)]
+    legs = np.diff(cumulative)
+    table = np.array([weight(measurement, ladder.SEGMENT, output) for output in measurement.leg_table])
+    if table[NOMINAL] <= 0 or np.any(legs <= 0) or np.any(binary <= 0):
+        raise MeasurementError("a weight is not positive, so the outputs do not rise with the code")
+    return binary, legs, table / table[NOMINAL]
+
+
+def levels(binary, legs, ratios, codes):
+    """Offset-free output of every code, with each leg scaled to its trim code."""
+    binary_levels = np.array([sum(binary[bit] for bit in range(ladder.BINARY_BITS) if (value >> bit) & 1)
+                              for value in range(ladder.SEGMENT)])
+    trimmed = np.asarray(legs) * np.asarray(ratios)[np.asarray(codes)]
+    starts = np.concatenate([[0.0], np.cumsum(trimmed)])
+    return (starts[:, None] + binary_levels[None, :])[: ladder.LEGS + 1].reshape(-1)[: ladder.CODES]
+
+
+def score(values):
+    """The worse of INL and DNL against their limits (1 and 0.5 LSB), in INL terms."""
+    return max(np.max(np.abs(inl(values))), 2.0 * np.max(np.abs(dnl(values))))
+
+
+@dataclass
+class Result:
+    codes: list
+    predicted_inl: float
+    predicted_dnl: float
+    at_range_end: list
+
+
+def nearest(binary, legs, ratios):
+    """Each leg's code on its own: the weight closest to the binary segment's full scale plus one LSB."""
+    target = np.sum(binary) + binary[0]
+    return [int(np.argmin(np.abs(weight * np.asarray(ratios) - target))) for weight in legs]
+
+
+def pick(binary, legs, ratios):
+    """Choose the seven leg codes together.
+
+    The search starts from each leg's own nearest code, then takes single-leg and paired moves while
+    either lowers the score. Starting from the nominal codes instead can stall, because moving the
+    first legs toward a low later leg lowers the score before that leg itself is moved.
+    """
+    codes = nearest(binary, legs, ratios)
+    best = score(levels(binary, legs, ratios, codes))
+    moves = [[(leg, code)] for leg in range(ladder.LEGS) for code in range(TRIM_CODES)]
+    moves += [[(first, +step), (second, -step)] for first in range(ladder.LEGS) for second in range(ladder.LEGS)
+              for step in (1, -1) if first != second]
+    improved = True
+    while improved:
+        improved = False
+        for move in moves:
+            trial = list(codes)
+            for leg, value in move:
+                trial[leg] = value if len(move) == 1 else trial[leg] + value
+            if not all(0 <= code < TRIM_CODES for code in trial):
+                continue
+            trial_score = score(levels(binary, legs, ratios, trial))
+            if trial_score < best - 1e-6:
+                best, codes, improved = trial_score, trial, True
+    values = levels(binary, legs, ratios, codes)
+    ends = [leg + 1 for leg, code in enumerate(codes) if code in (0, TRIM_CODES - 1)]
+    return Result(codes, float(np.max(np.abs(inl(values)))), float(np.max(np.abs(dnl(values)))), ends)
+
+
+def search(measurement):
+    binary, legs, ratios = weights(measurement)
+    return pick(binary, legs, ratios)

@@ -1,0 +1,44 @@
+"""Settling of a step response."""
+
+import numpy as np
+
+from .metrics import MeasurementError
+
+
+def read_columns(path, columns):
+    """Rows of a wrdata file: the first column and the last `columns - 1`, as floats."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path} cannot be read as numbers: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] < columns:
+        raise MeasurementError(f"{path} holds {table.shape} values, fewer than needed")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path} holds values that are not finite")
+    return table
+
+
+def settling_time(time, value, start, final, half_band):
+    """Time from start until the response stays within final +- half_band.
+
+    It is the later of the last crossings of the two band edges. An edge that the response never
+    crosses after start does not count, and a response that ends outside the band fails.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if len(time) != len(value) or len(time) < 2 or np.any(np.diff(time) < 0):
+        raise MeasurementError("time and value must be equal-length lists with time rising")
+    if half_band <= 0:
+        raise MeasurementError("the band must have a positive width")
+    after = time >= start
+    if not np.any(after):
+        raise MeasurementError("the step starts after the end of the record")
+    time, value = time[after], value[after]
+    if abs(value[-1] - final) > half_band:
+        raise MeasurementError("the response ends outside the band")
+    outside = np.abs(value - final) > half_band
+    if not np.any(outside):
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    edge = final + half_band if value[last] > final else final - half_band
+    fraction = (value[last] - edge) / (value[last] - value[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
