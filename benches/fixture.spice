@@ -1,0 +1,15 @@
+* Bench supplies, references and load of the DAC
+.param vdig = {vdd}
+.func bit(value, position) {floor(value / pow(2, position)) - 2 * floor(value / pow(2, position + 1))}
+
+* supplies and references through their source impedances
+vsupply vdd 0 {vdd}
+vreference reference 0 0.4
+rreference reference vref 10
+vcommon common 0 1.4
+rcommon common vcm 10
+vreturn return 0 1.4
+rreturn return vret 1
+ibiassource 0 ibias 10u
+
+cload out 0 10p
