@@ -34,6 +34,10 @@ cwire_sum sum vss 30f
 cwire_out out vss 50f
 cwire_drive drive vss 20f
 cwire_inverting inverting vss 10f
+* Starting guess for the summing node, which sits at vcm (1.4 V nominal). With the op-amp's
+* own guesses it lets each operating point of the loop converge without gmin stepping; it
+* changes no solution (doc/notes/opamp-operating-point.md).
+.nodeset v(sum)=1.4
 .ends dac10_loop
 
 .subckt dac10 vdd vss vref vcm vret ibias out

@@ -50,4 +50,10 @@ xcc4 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc5 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcc6 zero out sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* Starting guesses for the operating point, from the tt operating point with vcm = 1.4 V.
+* Without them every operating point of the closed DAC loop needs gmin stepping, which
+* costs about 0.6 s a point; they change no solution (doc/notes/opamp-operating-point.md).
+.nodeset v(pbias)=2.07 v(cbias)=0.85 v(cbias_mid)=0.42 v(tail)=2.46
+.nodeset v(drain_n)=2.05 v(drain_p)=2.05 v(mirror)=1.16 v(first)=1.04 v(zero)=1.04
+
 .ends opamp
