@@ -25,7 +25,8 @@ def main():
     print(f"vos_trim_mv = {trim.offset(measurement) * 1e3:.4f}")
     print(f"vos_model_mv = {parameters['vos'] * 1e3:.4f}")
     print(f"opamp_gain_db = {20 * np.log10(parameters['gain']):.2f}")
-    print(f"trim_temperature_c = {flow.TRIM_TEMPERATURE:g}")
+    print(f"trim_temperature_c = {measurement.temperature:g}")
+    print(f"trim_supply_v = {measurement.supply:g}")
     for leg, code in enumerate(result.codes, start=1):
         print(f"trim_code_{leg} = {code}")
     print(f"trim_at_range_end = {len(result.at_range_end)}")

@@ -53,9 +53,10 @@ def opamp_dc():
     for name, code in (("zero", 0), ("mid", 512), ("full", 1023)):
         out = "out" if name == "zero" else f"out_{name}"
         pins = " ".join(f"{name}{bit}" for bit in range(9, -1, -1))
-        lines += ["", f"x{name} vdd 0 vref vcm vret ibias {out} {out} inverting_{name} sum_{name}", f"+ {pins}", TRIMS, "+ dac10_loop"]
+        bias = "ibias" if name == "zero" else f"ibias_{name}"
+        lines += ["", f"x{name} vdd 0 vref vcm vret {bias} {out} {out} inverting_{name} sum_{name}", f"+ {pins}", TRIMS, "+ dac10_loop"]
         if name != "zero":
-            lines.append(f"cload_{name} {out} 0 10p")
+            lines += [f"cload_{name} {out} 0 10p", f"* this copy's own 10 uA bias, as each DAC in use has", f"ibiassource_{name} 0 {bias} 10u"]
         lines += [f"lbreak_{name} sum_{name} inverting_{name} 1e9", f"cinject_{name} inject inverting_{name} 1"]
         lines += static_pins(name, code)
     lines += ["", ".control", "ac dec 10 0.1 10"]
@@ -86,7 +87,7 @@ def transfer():
         lines.append(f".meas tran out_{code:04d} find v(out) at={times[index] + TRANSFER_HOLD - 20e-9:.6g}")
     carry = times[TRANSFER_CODES.index(512)]
     lines += ["", "* lowest leg foot while the pairs of code 511 to 512 change over"]
-    feet = ["foot_t4"] + [f"foot_b{bit}" for bit in range(7)]
+    feet = ["t4_foot"] + [f"b{bit}_foot" for bit in range(7)]
     for foot in feet:
         lines.append(f".meas tran low_{foot} min v(xdut.xloop.xcore.{foot}) from={carry - 10e-9:.6g} to={carry + 200e-9:.6g}")
     lines += ["", ".end"]

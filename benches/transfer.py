@@ -12,7 +12,7 @@ from dac.spice import require, values  # noqa: E402
 CODES = [0, 1, 63, 64, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640, 767, 768, 895, 896, 1022, 1023]
 VCM = 1.4
 SPAN = 1.0
-FEET = ["foot_t4"] + [f"foot_b{bit}" for bit in range(7)]
+FEET = ["t4_foot"] + [f"b{bit}_foot" for bit in range(7)]
 
 
 def main(folder):

@@ -24,6 +24,19 @@ def code_pins(vdig):
     return lines
 
 
+def index_pins():
+    """Code pins through 1 kOhm that follow the source vindex, one code a volt, for a DC sweep of all codes.
+
+    A DC sweep of all codes takes under a minute, where 1024 separate operating points after
+    alter took ten (doc/notes/agreement-sweep.md)."""
+    lines = ["vindex index 0 0",
+             ".func pin(position) {vdig * (floor((v(index) + 0.5) / pow(2, position))"
+             " - 2 * floor((v(index) + 0.5) / pow(2, position + 1)))}"]
+    for bit in range(ladder.BITS - 1, -1, -1):
+        lines += [f"bcode{bit} code{bit}_pin 0 v = pin({bit})", f"rcode{bit} code{bit}_pin code{bit} 1k"]
+    return lines
+
+
 def dut():
     pins = " ".join(f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1))
     trims = " ".join(f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(4))
@@ -43,11 +56,13 @@ def set_trims(codes, vdig):
     return [line for leg, trim in enumerate(codes, start=1) for line in set_trim(leg, trim, vdig)]
 
 
-def transistor_deck(title, header, netlist, vdig, control, conditions=()):
-    """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts."""
+def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None):
+    """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts.
+    pins are the code pins' cards, by default static sources that set_code alters."""
     fixture = (BENCHES / "fixture.spice").read_text()
+    trims = (BENCHES / "fixture_trim.spice").read_text()
     lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', PRECISION,
-             top_level(), fixture, *code_pins(vdig), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
+             top_level(), fixture, trims, *(code_pins(vdig) if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -62,6 +77,11 @@ def model_deck(title, parameters, control, vref_resistance=10, vcm_resistance=10
              "nmodel vref vcm vret out network code=0",
              ".control", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def index_sweep_control(filename):
+    """Control lines that sweep vindex over every code and write out to a file."""
+    return ["set wr_singlescale", f"dc vindex 0 {ladder.CODES - 1} 1", f"wrdata {filename} v(out)"]
 
 
 def sweep_control(filename, setter):

@@ -5,7 +5,6 @@ current of one of its res_high_po bodies, so temperature and mismatch come with 
 """
 
 import numpy as np
-import scipy.linalg
 
 from . import ladder
 from .deck import print_value, set_code, set_trims
@@ -71,17 +70,24 @@ def control(vdig, trim_codes):
     return lines
 
 
+OUTPUT_RESISTANCE = 1e-3
+
+
 def opamp(values):
-    """Gain, offset and output resistance from out = gain (vcm + vos - sum) - rout i_load at three codes."""
+    """Gain and offset from out = gain (vcm + vos - sum), least squares over the three codes.
+
+    A third unknown for the output resistance makes the three equations nearly singular, since
+    the load current follows the code as closely as the output does (doc/notes/extract-opamp-fit.md).
+    So the loaded gain is fitted, and the model's output resistance is held small."""
     rows, right = [], []
     for code in OPAMP_CODES:
-        out, summing, common, load = (values[f"opamp_{what}_{code}"] for what in ("out", "sum", "vcm", "load"))
-        rows.append([common - summing, 1.0, -load])
+        out, summing, common = (values[f"opamp_{what}_{code}"] for what in ("out", "sum", "vcm"))
+        rows.append([common - summing, 1.0])
         right.append(out)
-    gain, gain_offset, rout = scipy.linalg.solve(np.array(rows), np.array(right))
-    if not gain > 0:
+    (gain, gain_offset), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
+    if not np.isfinite(gain) or not gain > 0:
         raise MeasurementError(f"the op-amp's fitted gain is {gain:g}, not positive")
-    return {"gain": gain, "vos": gain_offset / gain, "rout": max(rout, 1e-3)}
+    return {"gain": gain, "vos": gain_offset / gain, "rout": OUTPUT_RESISTANCE}
 
 
 def parameters(values):

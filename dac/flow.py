@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from . import extract, ladder, model, spice, trim
-from .deck import ROOT, print_value, set_code, set_trim, set_trims, sweep_control, transistor_deck
+from .deck import ROOT, index_pins, index_sweep_control, print_value, set_code, set_trim, set_trims, transistor_deck
 from .waveform import read_columns
 
 TRIM_TEMPERATURE = 27.0
@@ -59,13 +59,13 @@ def measure_for_trim(bench):
     conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}"]
     deck = transistor_deck("Trim measurement at 27 C and 3.3 V", bench.header, bench.netlist, vdig, control, conditions)
     log = bench.run(deck, "trim")
-    spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)
+    temperature, supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)
     found = spice.values(log)
     codes = trim.measured_codes()
     outputs = dict(zip(codes, spice.require(found, [f"out_{code:04d}" for code in codes])))
     table = spice.require(found, [f"table_{code:02d}" for code in range(trim.TRIM_CODES)])
     (vcm,) = spice.require(found, ["trim_vcm"])
-    return trim.Measurement(vcm=vcm, outputs=outputs, leg_table=table)
+    return trim.Measurement(vcm=vcm, outputs=outputs, leg_table=table, temperature=temperature, supply=supply)
 
 
 def extract_model(bench, trim_codes):
@@ -82,8 +82,9 @@ def model_levels(bench, parameters, trim_codes, name):
 
 def transistor_levels(bench, trim_codes, name):
     vdig = bench.supply
-    control = set_trims(trim_codes, vdig) + sweep_control(f"{name}.txt", lambda code: set_code(code, vdig))
-    bench.run(transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control), name)
+    control = set_trims(trim_codes, vdig) + index_sweep_control(f"{name}.txt")
+    deck = transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control, pins=index_pins())
+    bench.run(deck, name)
     return sweep_levels(bench.folder / f"{name}.txt")
 
 

@@ -9,7 +9,8 @@ from pathlib import Path
 from .metrics import MeasurementError
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+# a min or max measure prints its time after the value: "low = 1.37e+00 at= 4.4e-05"
+VALUE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER})?\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|^Undefined parameter|singular matrix|Too (few|many) parameters")
 ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")

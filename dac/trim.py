@@ -27,6 +27,8 @@ class Measurement:
     reference_current: float = 100e-6
     feedback_ratio: float = 1.0 / 8.0  # Rf over one leg
     conductance: np.ndarray = field(default=None, repr=False)
+    temperature: float = float("nan")  # of the trim run, as its log reports it
+    supply: float = float("nan")  # of the trim run, as its log prints it
 
     def __post_init__(self):
         missing = [code for code in measured_codes() if code not in self.outputs]
