@@ -1,0 +1,205 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dac import extract, spice
+from dac.metrics import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB = 1.0 / 1024
+
+
+def load(path):
+    spec = importlib.util.spec_from_file_location(Path(path).stem + "_module", ROOT / path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def printed(capsys):
+    return spice.values(capsys.readouterr().out)
+
+
+# log parsing
+
+def test_measure_lines_are_read_with_and_without_their_time():
+    log = "out_0000            =  1.399944e+00\nlow_t4_foot         =  1.379280e+00 at=  4.400455e-05\n"
+    assert spice.values(log) == {"out_0000": pytest.approx(1.399944), "low_t4_foot": pytest.approx(1.37928)}
+
+
+def test_garbled_or_missing_value_fails():
+    found = spice.values("gain = 1.5e+00 dB\nphase = nan\n")
+    with pytest.raises(spice.SimulationError):
+        spice.require(found, ["gain"])
+    with pytest.raises(spice.SimulationError):
+        spice.require(spice.values("phase = 1e400\n"), ["phase"])
+
+
+# trim conditions read back from the log
+
+def trim_log(temperature, supply):
+    return f"Doing analysis at TEMP = {temperature:f} and TNOM = 27.000000\ntrim_vdd = {supply:e}\n"
+
+
+def test_trim_log_at_the_trim_conditions_passes():
+    assert spice.check_conditions(trim_log(27, 3.3), 27.0, 3.3) == (27.0, 3.3)
+
+
+@pytest.mark.parametrize("temperature, supply", [(-40, 3.3), (27, 3.0), (-40, 3.0), (125, 3.6)])
+def test_trim_log_at_a_corner_is_refused(temperature, supply):
+    with pytest.raises(MeasurementError):
+        spice.check_conditions(trim_log(temperature, supply), 27.0, 3.3)
+
+
+def test_trim_log_with_one_analysis_at_another_temperature_is_refused():
+    log = trim_log(27, 3.3) + "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    with pytest.raises(MeasurementError):
+        spice.check_conditions(log, 27.0, 3.3)
+
+
+def test_trim_log_without_analysis_or_supply_is_refused():
+    with pytest.raises(MeasurementError):
+        spice.check_conditions("trim_vdd = 3.3\n", 27.0, 3.3)
+    with pytest.raises(MeasurementError):
+        spice.check_conditions("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", 27.0, 3.3)
+
+
+# op-amp fit of the model extraction
+
+def opamp_points(gain, offset, common=1.4):
+    values = {}
+    for code in extract.OPAMP_CODES:
+        out = 1.4 + code * LSB
+        summing = common + offset - out / gain
+        values |= {f"opamp_out_{code}": out, f"opamp_sum_{code}": summing,
+                   f"opamp_vcm_{code}": common, f"opamp_load_{code}": code * 1e-7}
+    return values
+
+
+@pytest.mark.parametrize("gain, offset", [(2e4, 1e-3), (2e4, -2e-3), (4e3, 0.5e-3)])
+def test_opamp_fit_returns_the_gain_and_offset_it_was_given(gain, offset):
+    found = extract.opamp(opamp_points(gain, offset))
+    assert found["gain"] == pytest.approx(gain, rel=1e-6)
+    assert found["vos"] == pytest.approx(offset, abs=1e-9)
+
+
+def test_opamp_fit_refuses_a_negative_gain():
+    with pytest.raises(MeasurementError):
+        extract.opamp(opamp_points(-2e4, 1e-3))
+
+
+# post scripts of the benches
+
+def test_settling_post_gives_the_time_of_a_first_order_step(tmp_path, capsys):
+    tau = 0.1e-6
+    time = np.linspace(0, 7e-6, 70001)
+    out = 1.4 + np.where(time < 1e-6, 0.0, 0.5 * (1 - np.exp(-(time - 1e-6) / tau)))
+    np.savetxt(tmp_path / "settling.txt", np.column_stack([time, out]))
+    load("benches/settling.py").main(tmp_path)
+    # band of 0.5 LSB about a 0.5 V step: tau ln(1024)
+    assert printed(capsys)["settle_us"] == pytest.approx(tau * np.log(1024) * 1e6, abs=2e-4)
+
+
+def transfer_log(levels, feet):
+    codes = load("benches/transfer.py").CODES
+    lines = [f"out_{code:04d} = {level:.9e}" for code, level in zip(codes, levels)]
+    lines += [f"low_{foot} = {value:e} at= 4.4e-05" for foot, value in feet.items()]
+    return "\n".join(lines) + "\n"
+
+
+def test_transfer_post_gives_error_span_and_lowest_foot(tmp_path, capsys):
+    transfer = load("benches/transfer.py")
+    codes = np.array(transfer.CODES)
+    levels = 1.402 + 0.999 * LSB * codes
+    levels[codes == 512] += 0.3 * 0.999 * LSB
+    feet = {foot: 1.38 for foot in transfer.FEET}
+    feet["b3_foot"] = 1.31
+    (tmp_path / "run.log").write_text(transfer_log(levels, feet))
+    transfer.main(tmp_path)
+    found = printed(capsys)
+    assert found["error_lsb"] == pytest.approx(0.3, abs=1e-4)
+    assert found["zero_error_mv"] == pytest.approx(2.0, abs=1e-4)
+    assert found["full_scale_error_mv"] == pytest.approx((0.002 - 0.001 * 1023 * LSB) * 1e3, abs=1e-4)
+    assert found["lowest_foot_v"] == pytest.approx(1.31)
+
+
+def test_transfer_post_fails_on_a_missing_code(tmp_path):
+    transfer = load("benches/transfer.py")
+    codes = np.array(transfer.CODES)
+    text = transfer_log(1.4 + LSB * codes, {foot: 1.38 for foot in transfer.FEET})
+    (tmp_path / "run.log").write_text(text.replace("out_0512", "out_x512"))
+    with pytest.raises(spice.SimulationError):
+        transfer.main(tmp_path)
+
+
+def test_ramp_post_finds_a_known_step(tmp_path, capsys):
+    codes = np.arange(1024)
+    levels = 1.4 + LSB * codes + np.where(codes >= 300, 0.25 * LSB, 0.0)
+    np.savetxt(tmp_path / "ramp.txt", np.column_stack([codes, levels]))
+    load("benches/ramp.py").main(tmp_path)
+    found = printed(capsys)
+    assert found["dnl_lsb"] == pytest.approx(0.25, abs=1e-3)
+    assert found["inl_worst_code"] in (299, 300)
+
+
+def test_ramp_post_fails_on_a_short_sweep(tmp_path):
+    np.savetxt(tmp_path / "ramp.txt", np.column_stack([np.arange(1000), np.arange(1000) * LSB]))
+    with pytest.raises(MeasurementError):
+        load("benches/ramp.py").main(tmp_path)
+
+
+def two_pole(frequency, dc_gain, first, second):
+    s = 2j * np.pi * frequency
+    return dc_gain / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def write_probe_files(folder, frequency, gains, driver=200.0, load_resistance=20e3):
+    """Probe outputs of a loop of gain A with a resistive driver and load (Tv = A + Z1/Z2, Ti = (A + 1) Z2/Z1)."""
+    voltage, current = [frequency], [frequency]
+    for gain in gains:
+        voltage_ratio = gain + driver / load_resistance
+        current_ratio = (gain + 1) * load_resistance / driver
+        drive, out = -voltage_ratio, np.ones_like(gain)
+        through = current_ratio / (1 + current_ratio)
+        voltage += [drive.real, drive.imag, out.real, out.imag]
+        current += [through.real, through.imag]
+    np.savetxt(folder / "stability_voltage.txt", np.column_stack(voltage))
+    np.savetxt(folder / "stability_current.txt", np.column_stack(current))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_stability_post_gives_each_loop_its_own_margin(tmp_path, capsys, order):
+    frequency = np.logspace(1, 9, 2001)
+    loops = [two_pole(frequency, 1e4, 300.0, 5e6), two_pole(frequency, 1e4, 300.0, 50e6)]
+    loops = [loops[index] for index in order]
+    write_probe_files(tmp_path, frequency, loops)
+    load("benches/stability.py").main(tmp_path)
+    found = printed(capsys)
+    low, high = sorted([found["pm_zero_deg"], found["pm_full_deg"]])
+    assert 55 < low < 70 and high > 80
+    assert (found["pm_zero_deg"] < found["pm_full_deg"]) == (order == (0, 1))
+    assert found["dc_loop_gain_zero_db"] == pytest.approx(80.0 + 20 * np.log10(20e3 / 20.2e3), abs=0.01)
+
+
+def test_stability_post_fails_when_the_runs_disagree(tmp_path):
+    frequency = np.logspace(1, 9, 201)
+    gain = two_pole(frequency, 1e4, 300.0, 5e6)
+    write_probe_files(tmp_path, frequency, [gain, gain])
+    table = np.loadtxt(tmp_path / "stability_current.txt")
+    np.savetxt(tmp_path / "stability_current.txt", table[:-1])
+    with pytest.raises(SystemExit):
+        load("benches/stability.py").main(tmp_path)
+
+
+# generated files
+
+def test_generated_netlists_are_current():
+    sys.path.insert(0, str(ROOT / "benches"))
+    decks = load("benches/make_decks.py")
+    for name, build in (("opamp_dc", decks.opamp_dc), ("settling", decks.settling), ("transfer", decks.transfer)):
+        assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(build()) + "\n", name
+    core = load("circuits/dac_core.py")
+    assert (ROOT / "circuits" / "dac_core.spice").read_text() == core.netlist()
