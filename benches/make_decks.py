@@ -64,7 +64,16 @@ def opamp_dc():
         out = "out" if name == "zero" else f"out_{name}"
         lines.append(f"let gain_{name} = db(v({out}) / v(inverting_{name}))")
     lines += ["meas ac gain_db find gain_full at=1", "meas ac gain_mid_db find gain_mid at=1",
-              "meas ac gain_zero_db find gain_zero at=1", ".endc", ".end"]
+              "meas ac gain_zero_db find gain_zero at=1", "", "* saturation margin of the tail, pair and cascodes at code 0", "op"]
+    margins = []
+    for device, high, low in (("xtail", "vdd", "xzero.xopamp.tail"), ("xin_n", "xzero.xopamp.tail", "xzero.xopamp.drain_n"),
+                              ("xcas_n", "xzero.xopamp.drain_n", "xzero.xopamp.mirror")):
+        name = device.removeprefix("x")
+        saturation = f"@m.xzero.xopamp.{device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
+        lines += [f"let margin_{name} = v({high}) - v({low}) - abs({saturation})", f"print margin_{name}"]
+        margins.append(f"margin_{name}")
+    lines += [f"compose margins values {' '.join(margins)}", "let headroom_v = vecmin(margins)", "print headroom_v",
+              ".endc", ".end"]
     return lines
 
 
