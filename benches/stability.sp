@@ -54,6 +54,8 @@ iprobe_full 0 out_full dc 0 ac 0
 set wr_singlescale
 ac dec 40 10 1g
 wrdata stability_voltage.txt v(drive_zero) v(out) v(drive_full) v(out_full)
+* the feedback network's own transfer, out to summing node, in the same run
+wrdata stability_feedback.txt v(sum_zero) v(out) v(sum_full) v(out_full)
 alter vprobe_zero acmag = 0
 alter vprobe_full acmag = 0
 alter iprobe_zero acmag = 1

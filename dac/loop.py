@@ -36,3 +36,30 @@ def phase_margin(frequency, gain):
     crossing = np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low])))
     angle = phase[low] + fraction * (phase[high] - phase[low])
     return float(180.0 + np.degrees(angle)), float(crossing)
+
+
+def falling_corner(frequency, response):
+    """First frequency at which |response| falls 3 dB below its value at the lowest frequency."""
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
+    if len(frequency) != len(response) or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency must rise and match the response in length")
+    if not np.all(np.isfinite(response)) or abs(response[0]) == 0:
+        raise MeasurementError("the response holds values that are not finite, or starts at zero")
+    relative = np.abs(response) / abs(response[0])
+    below = np.nonzero(relative < 10 ** (-3 / 20))[0]
+    if len(below) == 0:
+        raise MeasurementError("the response never falls 3 dB within the sweep")
+    high = int(below[0])
+    low = high - 1
+    target = np.log(10 ** (-3 / 20))
+    fraction = (np.log(relative[low]) - target) / (np.log(relative[low]) - np.log(relative[high]))
+    return float(np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low]))))
+
+
+def phase_at(frequency, response, at):
+    """Phase of the response in degrees at one frequency, interpolated in log frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:g} Hz lies outside the sweep")
+    phase = np.degrees(np.unwrap(np.angle(np.asarray(response, dtype=complex))))
+    return float(np.interp(np.log(at), np.log(frequency), phase))

@@ -168,6 +168,11 @@ def write_probe_files(folder, frequency, gains, driver=200.0, load_resistance=20
         current += [through.real, through.imag]
     np.savetxt(folder / "stability_voltage.txt", np.column_stack(voltage))
     np.savetxt(folder / "stability_current.txt", np.column_stack(current))
+    network = [frequency]
+    for corner in (8e6, 1e12):
+        summing = 1.0 / (1 + 1j * frequency / corner)
+        network += [summing.real, summing.imag, np.ones_like(frequency), np.zeros_like(frequency)]
+    np.savetxt(folder / "stability_feedback.txt", np.column_stack(network))
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -181,6 +186,8 @@ def test_stability_post_gives_each_loop_its_own_margin(tmp_path, capsys, order):
     low, high = sorted([found["pm_zero_deg"], found["pm_full_deg"]])
     assert 55 < low < 70 and high > 80
     assert (found["pm_zero_deg"] < found["pm_full_deg"]) == (order == (0, 1))
+    assert found["feedback_f3db_zero_mhz"] == pytest.approx(8.0 * np.sqrt(10 ** 0.3 - 1), rel=2e-3)
+    assert found["feedback_phase_at_ugb_full_deg"] == pytest.approx(0.0, abs=1e-3)
     assert found["dc_loop_gain_zero_db"] == pytest.approx(80.0 + 20 * np.log10(20e3 / 20.2e3), abs=0.01)
 
 

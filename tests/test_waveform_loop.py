@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from dac.loop import loop_gain, phase_margin
+from dac.loop import falling_corner, loop_gain, phase_at, phase_margin
 from dac.metrics import MeasurementError
 from dac.waveform import read_columns, settling_time
 
@@ -78,3 +78,20 @@ def test_loop_that_never_crosses_fails():
         phase_margin(frequency, np.full(10, 100.0 + 0j))
     with pytest.raises(MeasurementError):
         phase_margin(frequency, np.full(10, np.nan + 0j))
+
+
+def test_single_pole_falls_3_db_at_its_pole():
+    frequency = np.logspace(3, 9, 601)
+    response = 0.5 / (1 + 1j * frequency / 7e6)
+    assert falling_corner(frequency, response) == pytest.approx(7e6 * np.sqrt(10 ** 0.3 - 1), rel=2e-3)
+    assert phase_at(frequency, response, 7e6) == pytest.approx(-45.0, abs=0.1)
+
+
+def test_flat_or_broken_response_has_no_corner():
+    frequency = np.logspace(3, 9, 61)
+    with pytest.raises(MeasurementError):
+        falling_corner(frequency, np.full(61, 0.5 + 0j))
+    with pytest.raises(MeasurementError):
+        falling_corner(frequency[::-1], 1.0 / (1 + 1j * frequency / 7e6))
+    with pytest.raises(MeasurementError):
+        phase_at(frequency, np.ones(61), 1e10)
