@@ -13,8 +13,9 @@ from dac.waveform import settling_time  # noqa: E402
 PAIRS = [f"t{leg}" for leg in range(1, 8)] + [f"b{bit}" for bit in range(7)]
 PINS = [f"code{bit}" for bit in range(10)]
 SETTLE_BAND = 0.1  # of vdd
-# The next edge's pins start to move 2.5 ns before their 50 % point, so each edge's
-# window closes this much earlier.
+IDLE_DRIFT = 0.1  # allowed change of the idle current across its window
+# Pin crossings closer than this are one step, and each step's window closes this long
+# before the next step's 50 % point, because the pins start to move 2.5 ns ahead of it.
 GUARD = 10e-9
 
 
@@ -41,7 +42,7 @@ def read_record(path):
     return record
 
 
-def crossing_levels(time, first, second):
+def crossing_levels(first, second):
     """Voltages at which two signals cross, by linear interpolation between samples."""
     difference = first - second
     index = np.nonzero(np.signbit(difference[:-1]) != np.signbit(difference[1:]))[0]
@@ -69,7 +70,7 @@ def code_at(record, moment):
 
 
 def edges(record):
-    """50 % points of the code pins, one for each code step, with the window that each step owns."""
+    """Start of each code step (its first pin's 50 % point) and the end of the window that it owns."""
     time, half = record["time"], record["v(vdd)"][0] / 2
     points = sorted(moment for pin in PINS for moment in level_crossings(time, record[f"v({pin})"], half))
     if not points:
@@ -79,12 +80,22 @@ def edges(record):
     return starts, closes
 
 
+def off_rail(sum_, ret, on, vdd, band):
+    """Whether a pair's samples leave the rails that its state needs by more than band."""
+    return np.max(np.abs(sum_ - (vdd if on else 0.0))) > band or np.max(np.abs(ret - (0.0 if on else vdd))) > band
+
+
+def mean_current(time, current, index):
+    """Time average of the current drawn from a supply over samples `index`."""
+    return float(-np.trapezoid(current[index], time[index]) / (time[index[-1]] - time[index[0]]))
+
+
 def measure(record):
     """Lowest crossing, largest delay and idle supply current, with the pair and step of each worst case."""
     time, vdd = record["time"], float(np.mean(record["v(vdd)"]))
     band = SETTLE_BAND * vdd
     starts, closes = edges(record)
-    lowest, slowest, last_delay = (np.inf, None), (-np.inf, None), 0.0
+    lowest, slowest = (np.inf, None), (-np.inf, None)
     old = code_at(record, time[0])
     for start, close in zip(starts, closes):
         new = code_at(record, close)
@@ -94,29 +105,37 @@ def measure(record):
         for pair in PAIRS:
             sum_, ret = record[f"v(sum_{pair})"][window], record[f"v(ret_{pair})"][window]
             on = pair in steered(new)
-            if abs(sum_[-1] - (vdd if on else 0.0)) > band or abs(ret[-1] - (0.0 if on else vdd)) > band:
+            if off_rail(sum_[-1], ret[-1], on, vdd, band):
                 raise MeasurementError(f"pair {pair} is not steered as code {new} needs at {close:.4g} s")
-            for level in crossing_levels(time[window], sum_, ret):
+            for level in crossing_levels(sum_, ret):
                 if level < lowest[0]:
                     lowest = (float(level), (pair, old, new))
             if on == (pair in steered(old)):
                 continue
             delay = max(settling_time(time[window], signal, start, signal[-1], band) for signal in (sum_, ret))
-            last_delay = max(last_delay, delay) if start == starts[-1] else 0.0
             if delay > slowest[0]:
                 slowest = (delay, (pair, old, new))
         old = new
     if slowest[1] is None:
         raise MeasurementError("no pair changed over")
 
-    # idle current over the second half of the last code
-    quiet = starts[-1] + (time[-1] - starts[-1]) / 2
-    if starts[-1] + last_delay >= quiet:
-        raise MeasurementError("the last code does not settle within half of its hold")
-    idle = time >= quiet
-    current = -np.trapezoid(record["i(vsupply)"][idle], time[idle]) / (time[-1] - time[idle][0])
+    # idle current
+    # It is taken over the second half of the hold before the first step. After a step, the
+    # inner nodes of the gates' series stacks drift back for microseconds and draw a few nA.
+    close = starts[0] - GUARD
+    idle = (time >= close / 2) & (time <= close)
+    if np.count_nonzero(idle) < 4:
+        raise MeasurementError("the first code is held too briefly for an idle current")
+    for pair in PAIRS:
+        on = pair in steered(code_at(record, time[0]))
+        if off_rail(record[f"v(sum_{pair})"][idle], record[f"v(ret_{pair})"][idle], on, vdd, band):
+            raise MeasurementError(f"pair {pair} is not steered as the first code needs while idle")
+    halves = [mean_current(time, record["i(vsupply)"], part) for part in np.array_split(np.nonzero(idle)[0], 2)]
+    current = (halves[0] + halves[1]) / 2
     if not current > 0:
         raise MeasurementError(f"the idle supply current is {current:.3g} A, not a positive value")
+    if abs(halves[0] - halves[1]) > IDLE_DRIFT * current:
+        raise MeasurementError(f"the idle supply current still moves, {halves[0]:.3g} A then {halves[1]:.3g} A")
     return lowest, slowest, float(current)
 
 

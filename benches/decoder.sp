@@ -4,6 +4,10 @@
 .param vdig = {vdd}
 vsupply vdd 0 {vdd}
 
+* The default gmin of 1e-12 S across every junction would draw more than the
+* decoder leaks at cold, so it is lowered for the idle current.
+.option gmin=1e-15
+
 xdut vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7
 + sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6
@@ -70,7 +74,7 @@ save v(vdd) i(vsupply) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(c
 + v(ret_t1) v(ret_t2) v(ret_t3) v(ret_t4) v(ret_t5) v(ret_t6) v(ret_t7)
 + v(sum_b0) v(sum_b1) v(sum_b2) v(sum_b3) v(sum_b4) v(sum_b5) v(sum_b6)
 + v(ret_b0) v(ret_b1) v(ret_b2) v(ret_b3) v(ret_b4) v(ret_b5) v(ret_b6)
-tran 0.1n 5.2u 0 0.2n
+tran 0.1n 4.4u 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata decoder.txt v(vdd) i(vsupply) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)

@@ -1,0 +1,122 @@
+Design review table
+===================
+
+Each finding of the plan's design review, and each case of the second review, is kept here with the case that fails, its severity, what the design does about it and the test or run that covers it. Figures name the command that made them. ``signoff sim signoff/dac.toml BENCH --corner C`` is written as ``sim BENCH C``, and every such run is on the schematic.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 33 33
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An op-amp offset meets a noise gain that changes with code, so 1 mV costs 0.195 LSB of INL at code 43 and 0.084 LSB of DNL at each 127 to 128 carry.
+     - serious
+     - PMOS input pair of 400/2.5 um (1000 um2 a device) with its n-well on the tail, giving 0.54 mV of offset sigma from the pair and about 0.6 mV with the loads. The trim and the model both carry the offset.
+     - ``tests/test_model.py::test_one_millivolt_of_offset_costs_known_inl_and_dnl`` (0.195 and 0.084 LSB on an ideal ladder). The transistor DAC with vcm 3 mV above vret has not been run yet.
+   * - 2
+     - A model that sums bit weights cannot show the offset's code-dependent gain, so linearity passes on a circuit that misses it.
+     - serious
+     - model/dac10_model.va is the resistor network, with separate summing and return nodes and the op-amp as gain, output resistance and offset, all from block simulations at the corner and sample.
+     - ``test_offset_meets_the_code_dependent_noise_gain`` (3 mV gives 1, 1.083, 1.206 and 1.125 times 3 mV at codes 0, 1, 127 and 128, within 1 uV). ``sim agreement tt``: 0.0016 LSB over two samples.
+   * - 3
+     - The offset term biases the measured leg weights, so every leg is moved four steps at 1 mV.
+     - serious
+     - The trim takes Vos from code 0 and removes Vos (1 + Rf Gout) with the ratio model's Gout before the ratios are formed. The seven codes are chosen together, a code at a range end is reported and a non-finite output fails.
+     - ``test_picker_keeps_the_nominal_code_on_an_ideal_ladder_with_offset`` (+-1 and +-3 mV), ``test_picker_corrects_a_leg_with_the_right_sign`` (0.3 % high and low), ``test_nan_output_fails``.
+   * - 4
+     - A short trim section gives too little range and too coarse a step.
+     - serious
+     - Section of 4.65 kOhm with trim legs of 264, 132, 66 and 33 kOhm, nominal code 7.
+     - Bench trim_leg with own rows trim_range_up, trim_range_down (at least 0.5 %) and trim_step (at most 0.1 %). At tt +0.592 / -0.537 % with a largest step of 0.093 %. Over all five corners the smallest range is 0.525 % (ff_hot) and the largest step 0.096 % (ss_cold).
+   * - 5
+     - Trim switches in the feedback copies would sit on the output node and lose drive above 1.7 V.
+     - serious
+     - The eight feedback copies are wired at the nominal trim code with no trim switch, and carry their one switch at the summing-node end.
+     - Row ramp, ``sim ramp tt``: 0.0165 LSB INL over all 1024 codes.
+   * - 6
+     - The feedback network's pole costs phase margin at code zero.
+     - serious
+     - Units of W = 1.41 um, and a 30 x 30 um MIM capacitor across Rf.
+     - Rows phase_margin_zero and phase_margin_full at every corner. The lowest is 73.3 degrees at code zero at ff_hot (``sim stability ff_hot``), with 86.8 at ss_hot and 83.2 at ff_cold. The stability bench also prints the network's own -3 dB point at code zero, 8.17 MHz at tt, and its phase at crossover, -14.9 degrees.
+   * - 7
+     - The return path was neither budgeted nor modelled; 10 Ohm on vret gives 0.19 LSB at code 43.
+     - serious
+     - The bench drives vret through 1 Ohm, and the model and the trim carry the return resistance (the drop meets Gout - code/128).
+     - ``test_return_resistance_moves_inl_as_the_ratio_model_says`` (0.19 LSB at code 43 with 10 Ohm). Agreement without the return resistance has not been run.
+   * - 8
+     - The trim search can run at the corner's temperature and supply instead of 27 C and 3.3 V.
+     - serious
+     - The trim deck places ``.temp 27`` and ``.param vdd=3.3`` after the header and reads the analysis temperature and the supply back from its own log, failing on a mismatch.
+     - ``tests/test_benches.py::test_trim_log_at_a_corner_is_refused`` (a log at -40 C, at 3.0 V, and at both, must fail). The linearity bench prints trim_temperature_c = 27 and trim_supply_v = 3.3 at every corner.
+   * - 9
+     - The 1.8 V register logic cannot drive the 3.3 V decoder and trim pins.
+     - serious
+     - Level shifters per code and trim pin on dvdd, with the register logic.
+     - Not built yet. On signoff/pending as level_shifter and dac_registers. The benches drive the pins at vdd.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Case
+     - Fix
+     - Covered by
+   * - Plain complementary drivers leave both switches of a pair off during an edge.
+     - Each pair is driven by a cross-coupled pair of gates, so the turning-on gate rises before the other falls (make before break).
+     - The transfer bench prints the lowest leg-foot voltage across 511 to 512, 1.375 V at ss_cold against vret = 1.4 V (``sim transfer ss_cold``).
+   * - The transfer bench missed the carries 383/384, 639/640 and 895/896.
+     - They are stepped with the other major carries.
+     - Row transfer at every corner, at most 0.063 LSB (ff_hot).
+   * - An inductor between out and Rf would hide the load.
+     - The DC loop closes through an inductor between the summing node and the inverting input.
+     - benches/opamp_dc.sp.
+   * - The op-amp's gain changes with the code-dependent load.
+     - opamp_dc prints the gain at codes 0, 512 and 1023. The model's op-amp gain is fitted to the loaded operating points at those codes, and its output resistance is held at 1 mOhm because a three-way fit is ill-conditioned (doc/notes/extract-opamp-fit.md).
+     - Row opamp_gain, lowest 77.8 dB at full scale at ff_hot. Agreement at tt.
+   * - Choosing each leg's code alone leaves up to 0.22 LSB at midscale.
+     - The codes are chosen together, starting from each leg's own nearest code (doc/notes/trim-picker-start.md).
+     - Linearity rows at every corner, trimmed INL at most 0.203 LSB (ff_cold).
+   * - Settling must take the later of the last crossings of the two band edges.
+     - The settling post script takes the last sample outside the band on either side, and fails if the response ends outside it.
+     - ``tests/test_waveform_loop.py`` (ringing in both directions, a response ending outside the band).
+   * - A deep n-well on vdd would be forward-biased by a vret that rises first.
+     - The switches' isolated p-well and deep n-well are both tied to vret.
+     - Stated in circuits/dac_core.spice. The wells are drawn with the layout, which is pending (dac_core-layout).
+   * - Slewing takes 0.2 to 0.3 us.
+     - Settling is budgeted at about 1 us.
+     - Row settling, 0.35 to 0.63 us over the corners (ss_hot slowest).
+
+Held without change
+-------------------
+
+Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The CI time is given with the CI run in the README.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - Every linearity figure is taken from the circuit's own end points, so a wrong full scale (nine feedback copies give 2.288 V at code 1023) passes every row.
+     - The transfer bench compares code 0 with vcm and code 1023 with vcm + 1023/1024 V.
+     - Own rows zero_scale and full_scale, within +-5 mV at every corner. Zero-scale error is -0.03 to -0.13 mV and full-scale error -1.02 to -1.70 mV (``sim transfer`` at each corner). Nine copies would be 111 mV low.
+   * - 2
+     - An NMOS pair in an isolated p-well recovers only about 30 mV of tail headroom at ss_cold and 3.0 V.
+     - The op-amp uses a PMOS pair whose n-well sits on the tail, sized at 1000 um2 a device for the offset.
+     - opamp_dc prints the saturation margin (Vds less Vdsat) of the tail, the pair and the cascodes, under the own row opamp_headroom (at least 0.1 V). The least is 0.216 V on the tail at ss_cold (``sim opamp_dc ss_cold``).
