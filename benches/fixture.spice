@@ -6,7 +6,9 @@
 vsupply vdd 0 {vdd}
 vreference reference 0 0.4
 rreference reference vref 10
-vcommon common 0 1.4
+* vcm_offset lifts vcm above vret, which acts on the ladder as an op-amp offset does
+.param vcm_offset = 0
+vcommon common 0 {1.4 + vcm_offset}
 rcommon common vcm 10
 vreturn return 0 1.4
 rreturn return vret 1

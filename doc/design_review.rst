@@ -19,7 +19,7 @@ Serious findings
      - An op-amp offset meets a noise gain that changes with code, so 1 mV costs 0.195 LSB of INL at code 43 and 0.084 LSB of DNL at each 127 to 128 carry.
      - serious
      - PMOS input pair of 400/2.5 um (1000 um2 a device) with its n-well on the tail, giving 0.54 mV of offset sigma from the pair and about 0.6 mV with the loads. The trim and the model both carry the offset.
-     - ``tests/test_model.py::test_one_millivolt_of_offset_costs_known_inl_and_dnl`` (0.195 and 0.084 LSB on an ideal ladder). The transistor DAC with vcm 3 mV above vret has not been run yet.
+     - ``tests/test_model.py::test_one_millivolt_of_offset_costs_known_inl_and_dnl`` (0.195 and 0.084 LSB on an ideal ladder). On transistors, ``sim ramp tt --at vcm_offset=3m`` (vcm 3 mV above vret) gives 0.498 LSB of INL at code 43 and 0.163 LSB of DNL at code 0 to 1, against 0.0165 LSB with vcm = vret. The ideal ladder gives 0.585 and 0.25 LSB for 3 mV. The series switch units of the low bits add to the resistance that the summing node sees through them, so the real noise gain is a little lower.
    * - 2
      - A model that sums bit weights cannot show the offset's code-dependent gain, so linearity passes on a circuit that misses it.
      - serious
@@ -99,7 +99,7 @@ Minor findings
 Held without change
 -------------------
 
-Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The CI time is given with the CI run in the README.
+Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The whole CI run (``bash .ci/run`` on a clean clone of commit aaba1fa, 8 cores) took 267 s, of which the sign-off's spec group took 235 s.
 
 Second review
 -------------
@@ -119,4 +119,4 @@ Second review
    * - 2
      - An NMOS pair in an isolated p-well recovers only about 30 mV of tail headroom at ss_cold and 3.0 V.
      - The op-amp uses a PMOS pair whose n-well sits on the tail, sized at 1000 um2 a device for the offset.
-     - opamp_dc prints the saturation margin (Vds less Vdsat) of the tail, the pair and the cascodes, under the own row opamp_headroom (at least 0.1 V). The least is 0.216 V on the tail at ss_cold (``sim opamp_dc ss_cold``).
+     - opamp_dc prints the saturation margin (Vds less Vdsat) of the tail, the pair and the cascodes, under the own row opamp_headroom (at least 0.1 V). The least is 0.168 V on the input pair at ss_hot, and 0.216 V on the tail at ss_cold (the CI run of commit aaba1fa).
