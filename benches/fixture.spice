@@ -11,7 +11,8 @@ rreference reference vref 10
 vcommon common 0 {1.4 + vcm_offset}
 rcommon common vcm 10
 vreturn return 0 1.4
-rreturn return vret 1
+.param return_resistance = 1
+rreturn return vret {return_resistance}
 ibiassource 0 ibias 10u
 
 cload out 0 10p

@@ -56,10 +56,21 @@ def set_trims(codes, vdig):
     return [line for leg, trim in enumerate(codes, start=1) for line in set_trim(leg, trim, vdig)]
 
 
-def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None):
+RETURN_RESISTANCE = re.compile(r"^\.param return_resistance = .*$", re.M)
+
+
+def fixture_text(return_resistance):
+    """benches/fixture.spice with vret's source resistance set."""
+    text = (BENCHES / "fixture.spice").read_text()
+    if not RETURN_RESISTANCE.search(text):
+        raise ValueError("benches/fixture.spice sets no return_resistance")
+    return RETURN_RESISTANCE.sub(f".param return_resistance = {return_resistance:g}", text)
+
+
+def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None, return_resistance=1.0):
     """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts.
     pins are the code pins' cards, by default static sources that set_code alters."""
-    fixture = (BENCHES / "fixture.spice").read_text()
+    fixture = fixture_text(return_resistance)
     trims = (BENCHES / "fixture_trim.spice").read_text()
     lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', PRECISION,
              top_level(), fixture, trims, *(code_pins(vdig) if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]

@@ -23,6 +23,8 @@ class Bench:
             self.netlist = Path(environment["SIGNOFF_NETLIST"])
             self.supply = float(environment["SIGNOFF_VDD"])
             self.temperature = float(environment["SIGNOFF_TEMP"])
+            # vret's source resistance, 1 Ohm unless a run sets return_resistance
+            self.return_resistance = float(environment.get("SIGNOFF_RETURN_RESISTANCE", "1"))
         except KeyError as error:
             raise SystemExit(f"the bench needs {error.args[0]} in its environment") from None
         for path in (self.header, self.netlist):
@@ -57,7 +59,8 @@ def measure_for_trim(bench):
     for code in range(trim.TRIM_CODES):
         control += set_trim(1, code, vdig) + ["op"] + print_value(f"table_{code:02d}", "v(out)")
     conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}"]
-    deck = transistor_deck("Trim measurement at 27 C and 3.3 V", bench.header, bench.netlist, vdig, control, conditions)
+    deck = transistor_deck("Trim measurement at 27 C and 3.3 V", bench.header, bench.netlist, vdig, control, conditions,
+                           return_resistance=bench.return_resistance)
     log = bench.run(deck, "trim")
     temperature, supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)
     found = spice.values(log)
@@ -65,25 +68,29 @@ def measure_for_trim(bench):
     outputs = dict(zip(codes, spice.require(found, [f"out_{code:04d}" for code in codes])))
     table = spice.require(found, [f"table_{code:02d}" for code in range(trim.TRIM_CODES)])
     (vcm,) = spice.require(found, ["trim_vcm"])
-    return trim.Measurement(vcm=vcm, outputs=outputs, leg_table=table, temperature=temperature, supply=supply)
+    return trim.Measurement(vcm=vcm, outputs=outputs, leg_table=table, temperature=temperature, supply=supply,
+                            return_resistance=bench.return_resistance)
 
 
 def extract_model(bench, trim_codes):
     control = extract.control(bench.supply, trim_codes)
-    deck = transistor_deck("Model parameters at the corner", bench.header, bench.netlist, bench.supply, control)
+    deck = transistor_deck("Model parameters at the corner", bench.header, bench.netlist, bench.supply, control,
+                           return_resistance=bench.return_resistance)
     found = spice.values(bench.run(deck, "extract"))
     spice.require(found, extract.names())
     return extract.parameters(found)
 
 
 def model_levels(bench, parameters, trim_codes, name):
-    return model.levels(parameters, trim_codes, bench.folder, name, environment=bench.environment)
+    return model.levels(parameters, trim_codes, bench.folder, name, environment=bench.environment,
+                        vret_resistance=bench.return_resistance)
 
 
 def transistor_levels(bench, trim_codes, name):
     vdig = bench.supply
     control = set_trims(trim_codes, vdig) + index_sweep_control(f"{name}.txt")
-    deck = transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control, pins=index_pins())
+    deck = transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control, pins=index_pins(),
+                           return_resistance=bench.return_resistance)
     bench.run(deck, name)
     return sweep_levels(bench.folder / f"{name}.txt")
 

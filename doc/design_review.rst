@@ -49,7 +49,7 @@ Serious findings
      - The return path was neither budgeted nor modelled; 10 Ohm on vret gives 0.19 LSB at code 43.
      - serious
      - The bench drives vret through 1 Ohm, and the model and the trim carry the return resistance (the drop meets Gout - code/128).
-     - ``test_return_resistance_moves_inl_as_the_ratio_model_says`` (0.19 LSB at code 43 with 10 Ohm). Agreement without the return resistance has not been run.
+     - ``test_return_resistance_moves_inl_as_the_ratio_model_says`` (0.19 LSB at code 43 with 10 Ohm). ``sim agreement tt --at return_resistance=R``: model and transistors agree within 0.0016 LSB with 1 mOhm and with 1 Ohm, and within 0.0018 LSB with 10 Ohm, where the trimmed INL of sample 1 rises from 0.146 to 0.289 LSB on both.
    * - 8
      - The trim search can run at the corner's temperature and supply instead of 27 C and 3.3 V.
      - serious

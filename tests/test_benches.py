@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dac import extract, spice
+from dac import deck, extract, spice
 from dac.metrics import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -210,3 +210,9 @@ def test_generated_netlists_are_current():
         assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(build()) + "\n", name
     core = load("circuits/dac_core.py")
     assert (ROOT / "circuits" / "dac_core.spice").read_text() == core.netlist()
+
+
+def test_transistor_decks_set_the_return_resistance():
+    assert ".param return_resistance = 10\n" in deck.fixture_text(10.0)
+    assert "rreturn return vret {return_resistance}" in deck.fixture_text(10.0)
+    assert ".param return_resistance = 0.001\n" in deck.fixture_text(1e-3)
