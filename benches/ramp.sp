@@ -11,8 +11,8 @@ xdut vdd 0 vref vcm vret ibias out
 + trim7_0 trim7_1 trim7_2 trim7_3
 + dac10
 
-* Code pins follow the swept source vindex, one code a step. A DC sweep starts each point from
-* the last one, where separate operating points each need gmin stepping from scratch.
+* Code pins follow the swept source vindex, one code a step. One DC sweep of all codes takes
+* under a minute, where 1024 separate operating points took ten (doc/notes/agreement-sweep.md).
 vindex index 0 0
 .func pin(position) {vdig * (floor((v(index) + 0.5) / pow(2, position)) - 2 * floor((v(index) + 0.5) / pow(2, position + 1)))}
 bcode9 code9_pin 0 v = pin(9)

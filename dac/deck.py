@@ -17,7 +17,7 @@ def top_level():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def code_pins(vdig):
+def code_pins():
     lines = []
     for bit in range(ladder.BITS - 1, -1, -1):
         lines += [f"vcode{bit} code{bit}_pin 0 0", f"rcode{bit} code{bit}_pin code{bit} 1k"]
@@ -73,7 +73,7 @@ def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=N
     fixture = fixture_text(return_resistance)
     trims = (BENCHES / "fixture_trim.spice").read_text()
     lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', PRECISION,
-             top_level(), fixture, trims, *(code_pins(vdig) if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
+             top_level(), fixture, trims, *(code_pins() if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -113,7 +113,3 @@ def model_trims(codes):
 
 def print_value(name, expression):
     return [f"let {name} = {expression}", f"print {name}"]
-
-
-def safe(name):
-    return re.sub(r"\W", "_", name)

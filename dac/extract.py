@@ -61,12 +61,11 @@ def control(vdig, trim_codes):
     for code in sorted({code for _, code in table.values()}):
         lines += set_trims([15] * ladder.LEGS, vdig) + set_code(code, vdig) + ["op"]
         lines += [line for name, (expression, at) in table.items() if at == code for line in print_value(name, expression)]
-    copies = " + ".join(current(f"xrf{copy}_u1") for copy in range(1, 9))
     lines += set_trims(trim_codes, vdig)
     for code in OPAMP_CODES:
         lines += set_code(code, vdig) + ["op"]
         lines += print_value(f"opamp_out_{code}", node("out")) + print_value(f"opamp_sum_{code}", node("sum"))
-        lines += print_value(f"opamp_vcm_{code}", node("vcm")) + print_value(f"opamp_load_{code}", copies)
+        lines += print_value(f"opamp_vcm_{code}", node("vcm"))
     return lines
 
 
@@ -102,4 +101,4 @@ def parameters(values):
 
 
 def names():
-    return list(branches()) + [f"opamp_{what}_{code}" for code in OPAMP_CODES for what in ("out", "sum", "vcm", "load")]
+    return list(branches()) + [f"opamp_{what}_{code}" for code in OPAMP_CODES for what in ("out", "sum", "vcm")]

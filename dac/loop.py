@@ -15,45 +15,52 @@ def loop_gain(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
 
 
+def _sweep(frequency, response, what):
+    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
+    if len(frequency) != len(response) or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasurementError(f"frequency must rise and match the {what} in length")
+    if not np.all(np.isfinite(response)):
+        raise MeasurementError(f"the {what} holds values that are not finite")
+    return frequency, response
+
+
+def _first_fall(frequency, magnitude, level):
+    """Index before the first fall of magnitude below level, the fraction of that step, and the frequency."""
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0:
+        return None
+    high = int(below[0])
+    low = high - 1
+    fraction = (np.log(magnitude[low]) - np.log(level)) / (np.log(magnitude[low]) - np.log(magnitude[high]))
+    crossing = np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low])))
+    return low, fraction, float(crossing)
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees and the unity-gain frequency, at the first fall of |T| through 1."""
-    frequency, gain = np.asarray(frequency, dtype=float), np.asarray(gain, dtype=complex)
-    if len(frequency) != len(gain) or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequency must rise and match the gain in length")
-    if not np.all(np.isfinite(gain)):
-        raise MeasurementError("the loop gain holds values that are not finite")
+    frequency, gain = _sweep(frequency, gain, "loop gain")
     magnitude = np.abs(gain)
     if magnitude[0] <= 1.0:
         raise MeasurementError("the loop gain is below 1 at the lowest frequency")
-    below = np.nonzero(magnitude < 1.0)[0]
-    if len(below) == 0:
+    fall = _first_fall(frequency, magnitude, 1.0)
+    if fall is None:
         raise MeasurementError("the loop gain never falls below 1")
-    high = int(below[0])
-    low = high - 1
+    low, fraction, crossing = fall
     phase = np.unwrap(np.angle(gain))
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
-    fraction = np.log(magnitude[low]) / (np.log(magnitude[low]) - np.log(magnitude[high]))
-    crossing = np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low])))
-    angle = phase[low] + fraction * (phase[high] - phase[low])
-    return float(180.0 + np.degrees(angle)), float(crossing)
+    angle = phase[low] + fraction * (phase[low + 1] - phase[low])
+    return float(180.0 + np.degrees(angle)), crossing
 
 
 def falling_corner(frequency, response):
     """First frequency at which |response| falls 3 dB below its value at the lowest frequency."""
-    frequency, response = np.asarray(frequency, dtype=float), np.asarray(response, dtype=complex)
-    if len(frequency) != len(response) or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
-        raise MeasurementError("frequency must rise and match the response in length")
-    if not np.all(np.isfinite(response)) or abs(response[0]) == 0:
-        raise MeasurementError("the response holds values that are not finite, or starts at zero")
-    relative = np.abs(response) / abs(response[0])
-    below = np.nonzero(relative < 10 ** (-3 / 20))[0]
-    if len(below) == 0:
+    frequency, response = _sweep(frequency, response, "response")
+    if abs(response[0]) == 0:
+        raise MeasurementError("the response starts at zero")
+    fall = _first_fall(frequency, np.abs(response) / abs(response[0]), 10 ** (-3 / 20))
+    if fall is None:
         raise MeasurementError("the response never falls 3 dB within the sweep")
-    high = int(below[0])
-    low = high - 1
-    target = np.log(10 ** (-3 / 20))
-    fraction = (np.log(relative[low]) - target) / (np.log(relative[low]) - np.log(relative[high]))
-    return float(np.exp(np.log(frequency[low]) + fraction * (np.log(frequency[high]) - np.log(frequency[low]))))
+    return fall[2]
 
 
 def phase_at(frequency, response, at):
