@@ -99,7 +99,7 @@ Minor findings
 Held without change
 -------------------
 
-Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The whole CI run (``bash .ci/run`` on a clean clone of commit 85ed4d7, 8 cores) took 244 s, of which the sign-off's spec group took 214 s.
+Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The whole CI run (``bash .ci/run`` on a clean clone of commit 07474a4, 8 cores) took 239 s, of which the sign-off's spec group took 201 s.
 
 Second review
 -------------
@@ -119,4 +119,4 @@ Second review
    * - 2
      - An NMOS pair in an isolated p-well recovers only about 30 mV of tail headroom at ss_cold and 3.0 V.
      - The op-amp uses a PMOS pair whose n-well sits on the tail, sized at 1000 um2 a device for the offset.
-     - opamp_dc prints the saturation margin (Vds less Vdsat) of the tail, the pair and the cascodes, under the own row opamp_headroom (at least 0.1 V). The least is 0.168 V on the input pair at ss_hot, and 0.216 V on the tail at ss_cold (the CI run of commit 85ed4d7).
+     - opamp_dc prints the saturation margin (Vds less Vdsat) of the tail, the pair and the cascodes, under the own row opamp_headroom (at least 0.1 V). The least is 0.168 V on the input pair at ss_hot, and 0.216 V on the tail at ss_cold (the CI run of commit 07474a4).

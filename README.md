@@ -25,7 +25,7 @@ A 10-bit trimmed R-2R DAC for image-sensor column readout in SKY130 (sky130A). A
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/dac.toml` as called by `bash .ci/run` on a clean clone of commit 85ed4d7 (build/signoff/dac/spec/table.md of that run). The run ended in SIGNOFF OPEN: the seven logic rows are not measured because the register logic is not built yet, and they are listed in signoff/pending with the other parts still to come. Every analog row is met over the five corners and, where it has them, the 20 mismatch samples. All figures are on the schematic, since the ladder core is not drawn yet.
+Every row of the specification, from `signoff run signoff/dac.toml` as called by `bash .ci/run` on a clean clone of commit 07474a4 (build/signoff/dac/spec/table.md of that run). The run ended in SIGNOFF OPEN: the seven logic rows are not measured because the register logic is not built yet, and they are listed in signoff/pending with the other parts still to come. Every analog row is met over the five corners and, where it has them, the 20 mismatch samples. All figures are on the schematic, since the ladder core is not drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

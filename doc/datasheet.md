@@ -22,7 +22,7 @@ The code and trim pins take vdd levels until the dvdd level shifters are added.
 
 ## Characteristics
 
-Over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C), on the schematic, from the CI run of commit 85ed4d7 (`signoff run signoff/dac.toml`). Linearity is taken on the network model after the trim, over 20 fixed-seed mismatch samples at each corner.
+Over the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 125 C), ff_cold (3.6 V, -40 C) and ff_hot (3.6 V, 125 C), on the schematic, from the CI run of commit 07474a4 (`signoff run signoff/dac.toml`). Linearity is taken on the network model after the trim, over 20 fixed-seed mismatch samples at each corner.
 
 | Parameter | Condition | Value | Limit |
 |---|---|---|---|
