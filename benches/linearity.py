@@ -24,6 +24,8 @@ def main():
     print(f"predicted_inl_lsb = {result.predicted_inl:.4f}")
     print(f"vos_trim_mv = {trim.offset(measurement) * 1e3:.4f}")
     print(f"vos_model_mv = {parameters['vos'] * 1e3:.4f}")
+    print(f"vos_model_abs_mv = {abs(parameters['vos']) * 1e3:.4f}")
+    print(f"vcm_less_vret_mv = {(measurement.vcm - measurement.vret) * 1e3:.4f}")
     print(f"opamp_gain_db = {20 * np.log10(parameters['gain']):.2f}")
     print(f"trim_temperature_c = {measurement.temperature:g}")
     print(f"trim_supply_v = {measurement.supply:g}")

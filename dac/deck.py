@@ -56,33 +56,36 @@ def set_trims(codes, vdig):
     return [line for leg, trim in enumerate(codes, start=1) for line in set_trim(leg, trim, vdig)]
 
 
-RETURN_RESISTANCE = re.compile(r"^\.param return_resistance = .*$", re.M)
+def fixture_text(return_resistance, vcm_offset=0.0):
+    """benches/fixture.spice with vret's source resistance and vcm's offset above vret set.
 
-
-def fixture_text(return_resistance):
-    """benches/fixture.spice with vret's source resistance set."""
+    A command bench must set both here, because the fixture's own .param cards come after
+    signoff's header and would hide a value that a run sets there."""
     text = (BENCHES / "fixture.spice").read_text()
-    if not RETURN_RESISTANCE.search(text):
-        raise ValueError("benches/fixture.spice sets no return_resistance")
-    return RETURN_RESISTANCE.sub(f".param return_resistance = {return_resistance:g}", text)
+    for name, value in (("return_resistance", return_resistance), ("vcm_offset", vcm_offset)):
+        card = re.compile(rf"^\.param {name} = .*$", re.M)
+        if len(card.findall(text)) != 1:
+            raise ValueError(f"benches/fixture.spice must set {name} exactly once")
+        text = card.sub(f".param {name} = {value:.12g}", text)
+    return text
 
 
-def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None, return_resistance=1.0):
+def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None, return_resistance=1.0, vcm_offset=0.0):
     """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts.
     pins are the code pins' cards, by default static sources that set_code alters."""
-    fixture = fixture_text(return_resistance)
+    fixture = fixture_text(return_resistance, vcm_offset)
     trims = (BENCHES / "fixture_trim.spice").read_text()
     lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', PRECISION,
              top_level(), fixture, trims, *(code_pins() if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def model_deck(title, parameters, control, vref_resistance=10, vcm_resistance=10, vret_resistance=1):
-    """The network model on the testbench's pins, whose source resistances are those of benches/fixture.spice."""
+def model_deck(title, parameters, control, vref_resistance=10, vcm_resistance=10, vret_resistance=1, vcm_offset=0.0):
+    """The network model on the testbench's pins, whose sources are those of benches/fixture.spice."""
     values = " ".join(f"{name}={value:.12g}" for name, value in parameters.items())
     lines = [f"* {title}", ".option reltol=1e-8 vntol=1e-9 abstol=1e-12",
              "vreference reference 0 0.4", f"rreference reference vref {vref_resistance:g}",
-             "vcommon common 0 1.4", f"rcommon common vcm {vcm_resistance:g}",
+             f"vcommon common 0 {1.4 + vcm_offset:.12g}", f"rcommon common vcm {vcm_resistance:g}",
              "vreturn return 0 1.4", f"rreturn return vret {vret_resistance:g}",
              ".model network dac10_model " + values,
              "nmodel vref vcm vret out network code=0",

@@ -1,6 +1,7 @@
 """Runs shared by the linearity and agreement benches: trim search, extraction, model and transistor sweeps."""
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -23,10 +24,13 @@ class Bench:
             self.netlist = Path(environment["SIGNOFF_NETLIST"])
             self.supply = float(environment["SIGNOFF_VDD"])
             self.temperature = float(environment["SIGNOFF_TEMP"])
-            # vret's source resistance, 1 Ohm unless a run sets return_resistance
-            self.return_resistance = float(environment.get("SIGNOFF_RETURN_RESISTANCE", "1"))
+            # vret's source resistance and vcm above vret, 1 Ohm and 0 V unless a run sets them
+            self.return_resistance = spice_number(environment.get("SIGNOFF_RETURN_RESISTANCE", "1"))
+            self.vcm_offset = spice_number(environment.get("SIGNOFF_VCM_OFFSET", "0"))
         except KeyError as error:
             raise SystemExit(f"the bench needs {error.args[0]} in its environment") from None
+        except ValueError as error:
+            raise SystemExit(f"the bench cannot read its environment: {error}") from None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SystemExit(f"{path} does not exist")
@@ -34,6 +38,18 @@ class Bench:
 
     def run(self, deck, name):
         return spice.run(deck, self.folder, name, environment=self.environment)
+
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpf])?", re.I)
+
+
+def spice_number(text):
+    """A number as a run's parameter writes it, with an optional SPICE scale (1m, 2.5meg, 1e-3)."""
+    match = SPICE_NUMBER.fullmatch(str(text).strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
 
 
 def spice_environment(environment):
@@ -51,24 +67,26 @@ def spice_environment(environment):
 def measure_for_trim(bench):
     """Outputs at the trim conditions: zero, each binary bit, each thermometer code and leg 1's trim table."""
     vdig = TRIM_SUPPLY
-    control = ["op"] + print_value("trim_vdd", "v(vdd)") + print_value("trim_vcm", "v(vcm)")
+    control = ["op"] + print_value("trim_vdd", "v(vdd)")
     control += set_trims([trim.NOMINAL] * ladder.LEGS, vdig)
     for code in trim.measured_codes():
         control += set_code(code, vdig) + ["op"] + print_value(f"out_{code:04d}", "v(out)")
+        if code == 0:
+            control += print_value("trim_vret", "v(vret)") + print_value("trim_vcm", "v(vcm)")
     control += set_code(ladder.SEGMENT, vdig)
     for code in range(trim.TRIM_CODES):
         control += set_trim(1, code, vdig) + ["op"] + print_value(f"table_{code:02d}", "v(out)")
     conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}"]
     deck = transistor_deck("Trim measurement at 27 C and 3.3 V", bench.header, bench.netlist, vdig, control, conditions,
-                           return_resistance=bench.return_resistance)
+                           return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     log = bench.run(deck, "trim")
     temperature, supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)
     found = spice.values(log)
     codes = trim.measured_codes()
     outputs = dict(zip(codes, spice.require(found, [f"out_{code:04d}" for code in codes])))
     table = spice.require(found, [f"table_{code:02d}" for code in range(trim.TRIM_CODES)])
-    (vcm,) = spice.require(found, ["trim_vcm"])
-    return trim.Measurement(vcm=vcm, outputs=outputs, leg_table=table, temperature=temperature, supply=supply,
+    vret, vcm = spice.require(found, ["trim_vret", "trim_vcm"])
+    return trim.Measurement(vret=vret, vcm=vcm, outputs=outputs, leg_table=table, temperature=temperature, supply=supply,
                             return_resistance=bench.return_resistance)
 
 
@@ -83,14 +101,14 @@ def extract_model(bench, trim_codes):
 
 def model_levels(bench, parameters, trim_codes, name):
     return model.levels(parameters, trim_codes, bench.folder, name, environment=bench.environment,
-                        vret_resistance=bench.return_resistance)
+                        vret_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
 
 
 def transistor_levels(bench, trim_codes, name):
     vdig = bench.supply
     control = set_trims(trim_codes, vdig) + index_sweep_control(f"{name}.txt")
     deck = transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control, pins=index_pins(),
-                           return_resistance=bench.return_resistance)
+                           return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     bench.run(deck, name)
     return sweep_levels(bench.folder / f"{name}.txt")
 

@@ -18,8 +18,11 @@ def measured_codes():
 
 @dataclass
 class Measurement:
-    """Outputs of one sample at the trim conditions, every leg at the nominal code unless stated."""
+    """Outputs of one sample at the trim conditions, every leg at the nominal code unless stated.
 
+    vret and vcm are the pins' voltages at code 0."""
+
+    vret: float
     vcm: float
     outputs: dict
     leg_table: list  # output at code 128 with leg 1 at trim codes 0 to 15
@@ -36,29 +39,37 @@ class Measurement:
             raise MeasurementError(f"outputs at codes {missing} are missing")
         if len(self.leg_table) != TRIM_CODES:
             raise MeasurementError(f"the leg table needs {TRIM_CODES} outputs, got {len(self.leg_table)}")
-        numbers = [self.vcm, *self.outputs.values(), *self.leg_table]
-        if not np.all(np.isfinite(np.asarray(numbers, dtype=float))):
+        numbers = [self.vret, self.vcm, *self.outputs.values(), *self.leg_table, self.return_resistance]
+        try:
+            finite = np.all(np.isfinite(np.asarray(numbers, dtype=float)))
+        except (TypeError, ValueError):
+            finite = False
+        if not finite:
             raise MeasurementError("a measured output is not a finite number")
         if self.conductance is None:
             self.conductance = np.array([ladder.output_conductance(code) for code in range(ladder.CODES)])
 
 
 def offset(measurement):
-    """Op-amp offset, from the output at code zero, where no leg loads the summing node."""
-    return measurement.outputs[0] - measurement.vcm
+    """Summing node against the return pin at code 0, the offset that the ladder sees.
+
+    No current flows in Rf at code 0, so the output is the summing node. The op-amp's own offset
+    and any difference between vcm and vret both count, and vcm itself does not."""
+    return measurement.outputs[0] - measurement.vret
 
 
 def offset_term(measurement, code):
-    """Output moved by the offset and by the return-pin drop, each acting through the ladder.
+    """Output moved by the offset and by the rise of vret, each acting through the ladder.
 
-    The offset raises the summing node alone, so it meets the output conductance Gout. The return
-    drop lowers vret alone, which is the same as raising both nodes (the on-legs' share of the
-    reference conductance, code/128 legs) less raising vret, so it meets Gout - code/128.
+    The offset raises the summing node alone, so it meets the output conductance Gout. As the code
+    rises, less current returns through vret's source resistance and vret rises above its value
+    at code 0. Raising vret alone is raising both nodes (the on-legs' share of the reference
+    conductance, code/128 legs) less raising the summing node, so it meets code/128 - Gout.
     """
-    return_drop = measurement.return_resistance * measurement.reference_current * (ladder.CODES - code) / ladder.CODES
+    rise = measurement.return_resistance * measurement.reference_current * code / ladder.CODES
     common = code / ladder.SEGMENT
     conductance = measurement.conductance[code]
-    return measurement.feedback_ratio * (offset(measurement) * conductance + return_drop * (conductance - common))
+    return measurement.feedback_ratio * (offset(measurement) * conductance + rise * (common - conductance))
 
 
 def weight(measurement, code, output=None):

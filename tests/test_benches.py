@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dac import deck, extract, spice
+from dac import deck, extract, flow, spice
 from dac.metrics import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,3 +216,46 @@ def test_transistor_decks_set_the_return_resistance():
     assert ".param return_resistance = 10\n" in deck.fixture_text(10.0)
     assert "rreturn return vret {return_resistance}" in deck.fixture_text(10.0)
     assert ".param return_resistance = 0.001\n" in deck.fixture_text(1e-3)
+
+
+def test_transistor_decks_set_vcm_above_vret():
+    text = deck.fixture_text(1.0, 1e-3)
+    assert ".param vcm_offset = 0.001\n" in text
+    assert "vcommon common 0 {1.4 + vcm_offset}" in text
+    assert ".param vcm_offset = -0.002\n" in deck.fixture_text(1.0, -2e-3)
+    assert "vcommon common 0 1.401\n" in deck.model_deck("lifted", {}, [], vcm_offset=1e-3)
+    assert "vreturn return 0 1.4\n" in deck.model_deck("lifted", {}, [], vcm_offset=1e-3)
+
+
+# parameters that a run sets in the environment
+
+@pytest.mark.parametrize("text, value", [("1m", 1e-3), ("-2m", -2e-3), ("10", 10.0), ("1e-3", 1e-3),
+                                         ("2.5MEG", 2.5e6), ("3u", 3e-6), (".5k", 500.0), ("0", 0.0)])
+def test_spice_numbers_are_read_with_their_scale(text, value):
+    assert flow.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "m", "1mx", "1 m", "one", "1.2.3"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(ValueError):
+        flow.spice_number(text)
+
+
+def bench_environment(folder, **settings):
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
+            "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
+            "SPICE_USERINIT_DIR": str(folder)} | settings
+
+
+def test_bench_takes_vcm_offset_and_return_resistance_from_the_run(tmp_path):
+    bench = flow.Bench(bench_environment(tmp_path, SIGNOFF_VCM_OFFSET="1m", SIGNOFF_RETURN_RESISTANCE="10"))
+    assert (bench.vcm_offset, bench.return_resistance) == (pytest.approx(1e-3), pytest.approx(10.0))
+    plain = flow.Bench(bench_environment(tmp_path))
+    assert (plain.vcm_offset, plain.return_resistance) == (0.0, 1.0)
+
+
+def test_bench_refuses_a_garbled_vcm_offset(tmp_path):
+    with pytest.raises(SystemExit):
+        flow.Bench(bench_environment(tmp_path, SIGNOFF_VCM_OFFSET="1mV!"))

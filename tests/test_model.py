@@ -52,19 +52,67 @@ def test_return_resistance_moves_inl_as_the_ratio_model_says(tmp_path, environme
     assert inl(levels)[43] == pytest.approx(0.19, abs=0.005)
 
 
-def measurement_from_model(parameters, folder, environment, name):
+def measurement_from_model(parameters, folder, environment, name, **pins):
     settings = [(code, [7] * 7) for code in trim.measured_codes()]
     settings += [(ladder.SEGMENT, [code] + [7] * 6) for code in range(trim.TRIM_CODES)]
-    found = model.outputs(parameters, settings, folder, name, environment=environment)
+    found = model.outputs(parameters, settings, folder, name, environment=environment, **pins)
+    vret, vcm = (model.outputs(parameters, settings[:2], folder, f"{name}_{pin}", environment=environment,
+                               probe=f"v({pin})", **pins)[0] for pin in ("vret", "vcm"))
     count = len(trim.measured_codes())
-    return trim.Measurement(vcm=1.4, outputs=dict(zip(trim.measured_codes(), found[:count])), leg_table=list(found[count:]))
+    return trim.Measurement(vret=vret, vcm=vcm, outputs=dict(zip(trim.measured_codes(), found[:count])),
+                            leg_table=list(found[count:]), return_resistance=pins.get("vret_resistance", 1.0))
 
 
 @pytest.mark.parametrize("offset", [1e-3, -1e-3, 3e-3, -3e-3])
 def test_picker_keeps_the_nominal_code_on_an_ideal_ladder_with_offset(tmp_path, environment, offset):
     measurement = measurement_from_model(model.ideal_parameters(vos=offset), tmp_path, environment, "picker")
-    assert trim.offset(measurement) == pytest.approx(offset, abs=2e-6)
+    # the model's vret pin sits 1 Ohm x 100 uA below its source at code 0
+    assert trim.offset(measurement) == pytest.approx(offset + 100e-6, abs=2e-6)
     assert trim.search(measurement).codes == [7] * 7
+
+
+def test_vcm_above_vret_acts_as_an_offset_in_the_model(tmp_path, environment):
+    lifted = run(model.ideal_parameters(), tmp_path, environment, "lifted", vcm_offset=1e-3, **PINS_IDEAL)
+    offset = run(model.ideal_parameters(vos=1e-3), tmp_path, environment, "offset", **PINS_IDEAL)
+    assert np.max(np.abs(lifted - offset)) < 1e-6
+    assert inl(lifted)[43] == pytest.approx(0.195, abs=0.003)
+
+
+@pytest.mark.parametrize("vcm_offset", [1e-3, -1e-3])
+def test_picker_keeps_the_nominal_code_with_vcm_above_vret(tmp_path, environment, vcm_offset):
+    measurement = measurement_from_model(model.ideal_parameters(), tmp_path, environment, "lifted", vcm_offset=vcm_offset)
+    assert measurement.vcm - measurement.vret == pytest.approx(vcm_offset + 100e-6, abs=2e-6)
+    assert trim.offset(measurement) == pytest.approx(vcm_offset + 100e-6, abs=2e-6)
+    assert trim.search(measurement).codes == [7] * 7
+
+
+def synthetic(zero, vret, vcm, return_resistance=1.0):
+    outputs = {code: zero + code * LSB for code in trim.measured_codes()}
+    return trim.Measurement(vret=vret, vcm=vcm, outputs=outputs, leg_table=[zero + 128 * LSB] * 16,
+                            return_resistance=return_resistance)
+
+
+def test_offset_is_taken_against_vret_not_vcm():
+    measurement = synthetic(1.4012, vret=1.3999, vcm=1.4010)
+    assert trim.offset(measurement) == pytest.approx(1.3e-3, abs=1e-12)
+    assert trim.offset(synthetic(1.4012, vret=1.3999, vcm=1.3)) == pytest.approx(1.3e-3, abs=1e-12)
+    assert trim.offset(synthetic(1.4012, vret=1.4025, vcm=1.4010)) == pytest.approx(-1.3e-3, abs=1e-12)
+    # one leg alone: Gout is one leg and the vret term cancels, so the term is offset x Rf / 2R
+    assert trim.offset_term(measurement, 128) == pytest.approx(1.3e-3 / 8, abs=1e-12)
+    assert trim.offset_term(measurement, 512) == pytest.approx(4 * 1.3e-3 / 8, abs=1e-12)
+
+
+def test_vret_rise_meets_the_code_share_less_gout():
+    measurement = synthetic(1.4, vret=1.4, vcm=1.4, return_resistance=10.0)
+    # code 1: vret rises 10 Ohm x 100 uA / 1024, Gout is 2/3 of a leg and the code share 1/128
+    expected = 10.0 * 100e-6 / 1024 * (1 / 128 - 2 / 3) / 8
+    assert trim.offset_term(measurement, 1) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("vret", [float("nan"), "1.4x", None])
+def test_garbled_vret_fails(vret):
+    with pytest.raises(ValueError):
+        synthetic(1.4, vret=vret, vcm=1.4)
 
 
 @pytest.mark.parametrize("leg, change, sign", [(3, +0.003, +1), (5, -0.003, -1)])
@@ -81,10 +129,10 @@ def test_nan_output_fails():
     outputs = {code: 1.4 + code * LSB for code in trim.measured_codes()}
     outputs[64] = float("nan")
     with pytest.raises(ValueError):
-        trim.Measurement(vcm=1.4, outputs=outputs, leg_table=[1.525] * 16)
+        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16)
 
 
 def test_missing_code_fails():
     outputs = {code: 1.4 + code * LSB for code in trim.measured_codes() if code != 256}
     with pytest.raises(ValueError):
-        trim.Measurement(vcm=1.4, outputs=outputs, leg_table=[1.525] * 16)
+        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16)
