@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup model netlists main test pytest signoff clean
+.PHONY: all setup model netlists main test pytest signoff crossings clean
 
 all: main
 
@@ -37,6 +37,20 @@ signoff: setup model netlists
 	$(SIGNOFF) run signoff/dac.toml
 
 test: pytest signoff
+
+# shortest bench of each block at the crossings of benches/crossings.toml, outside CI
+CROSSING_BENCHES := opamp_dc stability settling decoder trim_leg transfer
+CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_rc_low,ff_rc_high
+
+crossings: setup model netlists
+	mkdir -p build/crossings
+	status=0; \
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
+		--out build/crossings/runs > build/crossings/sim.log 2>&1 || status=$$?; \
+	test -s build/crossings/runs/spec/values.csv || status=1; \
+	{ echo "# make crossings, exit status $$status"; echo; cat build/crossings/sim.log; echo; \
+	  cat build/crossings/runs/spec/table.md build/crossings/runs/spec/values.csv; } > build/crossings/crossings.md 2>&1; \
+	cat build/crossings/crossings.md; exit $$status
 
 clean:
 	rm -rf build spec
