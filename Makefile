@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup model netlists main test pytest signoff crossings clean
+.PHONY: all setup model netlists layout main test pytest signoff crossings clean
 
 all: main
 
@@ -26,15 +26,29 @@ netlists: setup
 	$(PYTHON) circuits/dac_core.py
 	$(PYTHON) benches/make_decks.py
 
-main: setup model netlists
+# ladder core layout; a generator that refused its box draws nothing, so its message fails the build
+layout: build/layout/dac_core.gds
+
+build/layout/dac_core.gds: layout/dac_core.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+		> build/layout/magic.log 2>&1 < /dev/null || { tail -5 build/layout/magic.log; rm -f $@; exit 1; }
+	@if grep -n "must be at least" build/layout/magic.log; then rm -f $@; exit 1; fi
+	grep -E "^(centroid|bus|size)" build/layout/magic.log
+
+build/extracted/dac_core.spice: build/layout/dac_core.gds circuits/dac_core.py signoff/dac_core.toml
+	$(SIGNOFF) extract signoff/dac_core.toml dac_core
+
+main: setup model netlists layout
 	$(SIGNOFF) sim signoff/dac.toml ramp --corner tt
 	$(PYTHON) doc/plot_ramp.py build/signoff doc/ramp_tt.png
 
-pytest: setup model netlists
+pytest: setup model netlists layout build/extracted/dac_core.spice
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup model netlists
+signoff: setup model netlists layout
 	$(SIGNOFF) run signoff/dac.toml
+	$(SIGNOFF) run signoff/dac_core.toml
 
 test: pytest signoff
 

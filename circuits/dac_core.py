@@ -23,8 +23,6 @@ LEG_SWITCH = 16
 BINARY_SWITCH = {6: 8, 5: 4, 4: 2, 3: 1, 2: -2, 1: -4, 0: -8}
 TERMINATION_SWITCH = -8
 
-WIRE_LOADS = {"sum": "50f", "vret": "50f", "vref": "50f", "out": "30f"}
-
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 RES_WIDE = "sky130_fd_pr__res_high_po_1p41"
 RES_NARROW = "sky130_fd_pr__res_high_po_0p35"
@@ -188,11 +186,8 @@ def netlist():
 
     lines += ["", "* feedback capacitor across Rf",
               "* About 1.8 pF, which cancels most of the lag of Rf against the summing-node capacitance.",
-              "xcf out sum sky130_fd_pr__cap_mim_m3_1 w=30 l=30"]
-
-    lines += ["", "* wire loads, estimated before layout"]
-    for net, value in WIRE_LOADS.items():
-        lines.append(f"cwire_{net} {net} vss {value}")
+              "* The bottom plate (metal3) is on out, where the op-amp drives it.",
+              "xcf sum out sky130_fd_pr__cap_mim_m3_1 w=30 l=30"]
 
     lines += ["", ".ends dac_core", ""]
     return "\n".join(lines)
