@@ -32,7 +32,7 @@ layout: build/layout/dac_core.gds
 build/layout/dac_core.gds: layout/dac_core.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
-		> build/layout/magic.log 2>&1 < /dev/null || { tail -5 build/layout/magic.log; rm -f $@; exit 1; }
+		> build/layout/magic.log 2>&1 < /dev/null || { grep "^bus" build/layout/magic.log; tail -3 build/layout/magic.log; rm -f $@; exit 1; }
 	@if grep -n "must be at least" build/layout/magic.log; then rm -f $@; exit 1; fi
 	grep -E "^(centroid|bus|size)" build/layout/magic.log
 
