@@ -227,10 +227,20 @@ set index 0
 foreach net [concat $mid_nets $top_nets] { set track_y($net) [expr {$y_top0 + $track_pitch * $index}]; incr index }
 
 # Trim block
+# Columns run in the order of the legs' first units in the array, left to right, so each
+# sits over its own leg; vref and out bars are stacked so that the two kinds can alternate.
 set columns {}
-for {set j 1} {$j <= 8} {incr j} { lappend columns [list f$j fixed {0 1 2}] }
-for {set k 1} {$k <= 7} {incr k} { lappend columns [list t$k switched {0 1 2 3}] }
+set legs {}
+foreach {name first} $pairs { lappend legs $name }
+foreach name [lreverse $legs] {
+    switch -glob -- $name {
+        f[0-9] { lappend columns [list $name fixed {0 1 2}] }
+        t[0-9] { lappend columns [list $name switched {0 1 2 3}] }
+    }
+}
 lappend columns [list b held {0 1 2}]
+set y_vref_bar [expr {$y_trim_switch + 1.8 + $bar_width / 2.0}]
+set y_out_bar [expr {$y_vref_bar + $bar_width + 0.6}]
 
 set x 10.0
 set vref_x {}
@@ -240,6 +250,7 @@ foreach column $columns {
     lassign $column leg kind bits
     set top_net ${leg}_top
     if {$kind eq "fixed"} { set source out } else { set source vref }
+    set y_source_bar [set y_${source}_bar]
 
     # section
     set cy [expr {$y_trim_pad - 1.0 - $section_l / 2.0}]
@@ -247,8 +258,8 @@ foreach column $columns {
         w 1.41 l $section_l nx 1 viagl 100 viagr 100
     set xs [expr {$x + 1.27}]
     via1 $xs $y_trim_pad
-    vwire metal2 $xs $y_trim_pad [expr {$y_trim_switch + 2.3}] 0.3
-    via2 $xs [expr {$y_trim_switch + 2.3}]
+    vwire metal2 $xs $y_trim_pad $y_source_bar 0.3
+    via2 $xs $y_source_bar
     stub4 $top_net $xs [expr {$cy - $section_l / 2.0 - 1.0}]
     lappend ${source}_x $xs
     set x [expr {$x + 2.54 + 1.2}]
@@ -271,8 +282,8 @@ foreach column $columns {
         stub4 $top_net $xr [expr {$cy - $l / 2.0 - 1.0}]
         if {$kind eq "fixed"} {
             via1 $xr $y_trim_pad
-            vwire metal2 $xr $y_trim_pad [expr {$y_trim_switch + 2.3}] 0.3
-            via2 $xr [expr {$y_trim_switch + 2.3}]
+            vwire metal2 $xr $y_trim_pad $y_out_bar 0.3
+            via2 $xr $y_out_bar
             lappend out_x $xr
             continue
         }
@@ -299,13 +310,12 @@ foreach column $columns {
 set trim_right $x
 
 # vref and out bars
-set y_bar [expr {$y_trim_switch + 1.8 + $bar_width / 2.0}]
 set vref_lo [expr {[tcl::mathfunc::min {*}$vref_x] - 0.5}]
 set vref_hi [expr {[tcl::mathfunc::max {*}$vref_x] + 0.5}]
 rect metal3 $vref_lo [expr {$y_trim_switch + 1.8}] $vref_hi [expr {$y_trim_switch + 1.8 + $bar_width}]
 set out_lo 3.0
 set out_hi [expr {[tcl::mathfunc::max {*}$out_x] + 0.5}]
-rect metal3 $out_lo [expr {$y_trim_switch + 1.8}] $out_hi [expr {$y_trim_switch + 1.8 + $bar_width}]
+hwire metal3 $y_out_bar [expr {$out_lo + $bar_width / 2.0}] [expr {$out_hi - $bar_width / 2.0}] $bar_width
 set y_trim_vdd [expr {$y_trim_switch + 1.2}]
 
 # Resistor array
@@ -494,8 +504,8 @@ generate xcf sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 30 l 30
 set cap_cx [expr {$cap_x + 15.93}]
 set cap_cy [expr {$cap_y + 15.2}]
 set x_out 3.0
-vwire metal4 $x_out [expr {$cap_cy}] [expr {$y_trim_switch + 1.8 + $bar_width / 2.0}] 0.6
-via3 $x_out [expr {$y_trim_switch + 1.8 + $bar_width / 2.0}]
+vwire metal4 $x_out $cap_cy $y_out_bar 0.6
+via3 $x_out $y_out_bar
 via3 $x_out $cap_cy
 hwire metal3 $cap_cy $x_out [expr {$cap_x + 1.0}] 0.6
 set x_cap_sum [expr {$cap_cx - 5.0}]
@@ -514,10 +524,10 @@ set x_sum_port [expr {($x_row + $x_sum_end) / 2.0}]
 set x_vret_port [expr {($x_row + $x_ret_end) / 2.0}]
 pin vdd metal3 [expr {$x_vdd - 1.0}] [expr {$y_sum_row - 1.2}]
 pin vss metal1 [expr {$x_centre - $array_hw}] $y_array_c
-pin vref metal3 [expr {($vref_lo + $vref_hi) / 2.0}] $y_bar
+pin vref metal3 [expr {($vref_lo + $vref_hi) / 2.0}] $y_vref_bar
 pin vret metal3 $x_vret_port [expr {$y_vret_bus + $vret_width / 2.0}]
 pin sum metal3 $x_sum_port [expr {$y_sum_row - 1.8 - $sum_width / 2.0}]
-pin out metal3 [expr {($out_lo + $out_hi) / 2.0}] $y_bar
+pin out metal3 [expr {($out_lo + $out_hi) / 2.0}] $y_out_bar
 foreach group {sum_t ret_t} { for {set k 1} {$k <= 7} {incr k} { pin $group$k metal1 {*}$gate_pin($group$k) } }
 foreach group {sum_b ret_b} { for {set b 0} {$b <= 6} {incr b} { pin $group$b metal1 {*}$gate_pin($group$b) } }
 for {set k 1} {$k <= 7} {incr k} {
