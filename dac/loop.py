@@ -36,6 +36,9 @@ def _first_fall(frequency, magnitude, level):
     return low, fraction, float(crossing)
 
 
+LEAD_LIMIT = 30.0
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees and the unity-gain frequency, at the first fall of |T| through 1."""
     frequency, gain = _sweep(frequency, gain, "loop gain")
@@ -48,6 +51,11 @@ def phase_margin(frequency, gain):
     low, fraction, crossing = fall
     phase = np.unwrap(np.angle(gain))
     phase -= 2 * np.pi * np.round(phase[0] / (2 * np.pi))
+    # A phase that leads its low-frequency value before the crossing comes from a right-half-plane
+    # pole, and a margin read at one crossing means nothing for such a loop.
+    lead = np.degrees(np.max(phase[: low + 2]) - phase[0])
+    if lead > LEAD_LIMIT:
+        raise MeasurementError(f"the loop phase leads by {lead:.0f} degrees before the crossing")
     angle = phase[low] + fraction * (phase[low + 1] - phase[low])
     return float(180.0 + np.degrees(angle)), crossing
 

@@ -61,6 +61,15 @@ def test_two_pole_loop_has_known_phase_margin():
     assert 55 < margin < 70
 
 
+def test_loop_with_a_leading_phase_fails():
+    # an open-loop right-half-plane pole at 300 Hz makes the phase rise toward +90 degrees
+    frequency = np.logspace(0, 9, 4001)
+    s = 2j * np.pi * frequency
+    gain = 1e4 / ((1 - s / (2 * np.pi * 300.0)) * (1 + s / (2 * np.pi * 5e6)))
+    with pytest.raises(MeasurementError):
+        phase_margin(frequency, gain)
+
+
 def test_middlebrook_combination_returns_the_loop_gain_of_a_unilateral_loop():
     # driver: v_left = -A v_right - Z1 i, load Z2; Tv and Ti as the probe measures them
     frequency = np.logspace(1, 8, 50)

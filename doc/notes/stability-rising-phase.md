@@ -10,4 +10,4 @@ The loop gain's phase rose from its low-frequency value toward the crossover ins
 
 ## Fix
 
-Not made yet. phase_margin should refuse a margin outside 0 to 180 degrees, or a phase that rises well above its low-frequency value before the crossing, and a test with a loop gain of known phase lead should fail. The planted compensation fault uses a different slip (nulling resistor left out), which the present measurement reads correctly.
+phase_margin in dac/loop.py now refuses a loop whose phase leads its low-frequency value by more than 30 degrees anywhere up to the crossing, so the stability bench fails instead of printing a margin. On the same slip at ff_hot it stops with "the loop phase leads by 151 degrees before the crossing", and both phase-margin rows read as not measured, which fails them. The clean circuit is unchanged (73.8 and 81.1 degrees at ff_hot, `signoff sim signoff/dac.toml stability --corner ff_hot`, schematic). `tests/test_waveform_loop.py::test_loop_with_a_leading_phase_fails` gives it a loop with an open-loop right-half-plane pole. The planted compensation fault uses another slip (nulling resistor left out), which the measurement reads as a low margin.
