@@ -50,4 +50,6 @@ The ramp bench sweeps all 1024 codes of the whole DAC on transistors at tt with 
 
 ## Using the trim
 
-The trim search needs the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C and 3.3 V. It takes the op-amp offset from code 0, removes the offset and return-pin terms with the ladder's output conductance, and picks the seven codes together. A code at either end of the range is reported, since it means that the leg is outside the trim's reach.
+The trim search needs the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C and 3.3 V. It takes the offset as the output at code 0 less vret, removes the offset and return-pin terms with the ladder's output conductance, and picks the seven codes together. A code at either end of the range is reported, since it means that the leg is outside the trim's reach.
+
+vcm and vret are best taken from one 1.4 V source. At code 0 no current flows in Rf, so the ladder sees the summing node against vret, and any difference between vcm and vret acts as op-amp offset. The trim search removes it from the leg weights, but at the output it still meets the code-dependent noise gain and adds INL. Over 60 fixed-seed samples at tt on the model after trim, the worst INL is 0.348 LSB with vcm = vret, 0.744 LSB with vcm 3 mV above vret and 0.706 LSB with vcm 3 mV below, and the worst DNL of the three runs is 0.372 LSB, 3 mV below (`signoff sim signoff/dac.toml linearity --corner tt --samples 60`, and the same with `--at vcm_offset=-3m,3m`, on commit 830586e, schematic). So vcm - vret within +-3 mV keeps the INL inside its limit of 1 LSB. At the ideal ladder's 0.195 LSB per mV the limit would be reached near +4.3 mV and -4.5 mV, and by the same slope the stretch goal of 0.5 LSB allows only about 0.8 mV. With vcm 1 mV above vret the model agrees with the transistors within 0.0022 LSB (`signoff sim signoff/dac.toml agreement --corner tt --at vcm_offset=1m`, commit 6eabd84).
