@@ -93,7 +93,7 @@ def measure_for_trim(bench):
 def extract_model(bench, trim_codes):
     control = extract.control(bench.supply, trim_codes, bench.netlist)
     deck = transistor_deck("Model parameters at the corner", bench.header, bench.netlist, bench.supply, control,
-                           return_resistance=bench.return_resistance)
+                           return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     found = spice.values(bench.run(deck, "extract"))
     spice.require(found, extract.names())
     return extract.parameters(found)
