@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup model netlists layout main test pytest signoff crossings clean
+.PHONY: all setup model netlists layout main test pytest signoff crossings perimeter clean
 
 all: main
 
@@ -65,6 +65,11 @@ crossings: setup model netlists
 	{ echo "# make crossings, exit status $$status"; echo; cat build/crossings/sim.log; echo; \
 	  cat build/crossings/runs/spec/table.md build/crossings/runs/spec/values.csv; } > build/crossings/crossings.md 2>&1; \
 	cat build/crossings/crossings.md; exit $$status
+
+# stability at ff_hot with the res_high_po perimeter capacitance that neither model nor extraction carries
+perimeter: setup model netlists layout
+	$(SIGNOFF) sim signoff/dac.toml stability --corner ff_hot --out build/perimeter
+	$(PYTHON) benches/perimeter.py build/perimeter ff_hot
 
 clean:
 	rm -rf build spec

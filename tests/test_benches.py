@@ -259,3 +259,24 @@ def test_bench_takes_vcm_offset_and_return_resistance_from_the_run(tmp_path):
 def test_bench_refuses_a_garbled_vcm_offset(tmp_path):
     with pytest.raises(SystemExit):
         flow.Bench(bench_environment(tmp_path, SIGNOFF_VCM_OFFSET="1mV!"))
+
+
+def test_perimeter_capacitance_goes_on_both_ends_of_each_unit_only():
+    perimeter = load("benches/perimeter.py")
+    text = "\n".join([
+        ".subckt dac_core vss a b c",
+        "X0 a b vss sky130_fd_pr__res_high_po_1p41 l=172.5",
+        "X1 c b vss sky130_fd_pr__res_high_po_1p41 l=172.5",
+        "X2 vss vss vss sky130_fd_pr__res_high_po_1p41 l=172.5",
+        "X3 a c vss sky130_fd_pr__res_high_po_1p41 l=18.98",
+        ".ends dac_core",
+        ".subckt opamp a b",
+        "X0 a b vss sky130_fd_pr__res_high_po_1p41 l=172.5",
+        ".ends opamp"])
+    added, count = perimeter.with_perimeter(text, 20e-15)
+    capacitors = [line.split() for line in added.splitlines() if line.startswith("cperimeter")]
+    assert count == 2
+    assert sorted(words[1] for words in capacitors) == ["a", "b", "b", "c"]
+    assert all(words[3] == "1e-14" for words in capacitors)
+    with pytest.raises(SystemExit):
+        perimeter.with_perimeter(".subckt opamp a b\n.ends opamp\n")
