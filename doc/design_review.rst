@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review, and each case of the second review, is kept here with the case that fails, its severity, what the design does about it and the test or run that covers it. Figures name the command that made them. ``signoff sim signoff/dac.toml BENCH --corner C`` is written as ``sim BENCH C``, and every such run is on the schematic.
+Each finding of the plan's design review, and each case of the second review, is kept here with the case that fails, its severity, what the design does about it and the test or run that covers it. Figures name the command that made them. ``signoff sim signoff/dac.toml BENCH --corner C`` is written as ``sim BENCH C``, and every such run up to the second review is on the schematic, before the ladder core was drawn. The CI run of commit 4c10bb6 gives the same rows on the extracted core, and the README's results table holds its figures.
 
 Serious findings
 ----------------
@@ -44,7 +44,7 @@ Serious findings
      - The feedback network's pole costs phase margin at code zero.
      - serious
      - Units of W = 1.41 um, and a 30 x 30 um MIM capacitor across Rf.
-     - Rows phase_margin_zero and phase_margin_full at every corner. The lowest is 73.3 degrees at code zero at ff_hot (``sim stability ff_hot``), with 86.8 at ss_hot and 83.2 at ff_cold. The stability bench also prints the network's own -3 dB point at code zero, 8.17 MHz at tt, and its phase at crossover, -14.9 degrees.
+     - Rows phase_margin_zero and phase_margin_full at every corner. The lowest was 73.3 degrees at code zero at ff_hot on the schematic (``sim stability ff_hot``), with 86.8 at ss_hot and 83.2 at ff_cold. On the extracted core the lowest is 68.5 degrees, at ff_hot, because the drawn wiring adds about 0.2 pF to the summing node (CI run of commit 4c10bb6). The stability bench also prints the network's own -3 dB point at code zero, 8.17 MHz at tt, and its phase at crossover, -14.9 degrees.
    * - 7
      - The return path was neither budgeted nor modelled; 10 Ohm on vret gives 0.19 LSB at code 43.
      - serious
@@ -73,7 +73,7 @@ Minor findings
      - Covered by
    * - Plain complementary drivers leave both switches of a pair off during an edge.
      - Each pair is driven by a cross-coupled pair of gates, so the turning-on gate rises before the other falls (make before break).
-     - The transfer bench prints the lowest leg-foot voltage across 511 to 512, 1.375 V at ss_cold against vret = 1.4 V (``sim transfer ss_cold``).
+     - The transfer bench prints the lowest leg-foot voltage across 511 to 512. Over the five corners the lowest is 1.368 V, at ff_hot, against vret = 1.4 V (transfer bench in the CI run of commit 4c10bb6, extracted core).
    * - The transfer bench missed the carries 383/384, 639/640 and 895/896.
      - They are stepped with the other major carries.
      - Row transfer at every corner, at most 0.063 LSB (ff_hot).
@@ -91,7 +91,7 @@ Minor findings
      - ``tests/test_waveform_loop.py`` (ringing in both directions, a response ending outside the band).
    * - A deep n-well on vdd would be forward-biased by a vret that rises first.
      - The switches' isolated p-well and deep n-well are both tied to vret.
-     - Stated in circuits/dac_core.spice. The wells are drawn with the layout, which is pending (dac_core-layout).
+     - Drawn in layout/dac_core.tcl, with both wells strapped to vret on metal. LVS of the drawn core (``signoff run signoff/dac_core.toml``) sees the switches' body on vret.
    * - Slewing takes 0.2 to 0.3 us.
      - Settling is budgeted at about 1 us.
      - Row settling, 0.35 to 0.63 us over the corners (ss_hot slowest).
@@ -99,7 +99,7 @@ Minor findings
 Held without change
 -------------------
 
-Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The whole CI run (``bash .ci/run`` on a clean clone of commit 07474a4, 8 cores) took 239 s, of which the sign-off's spec group took 201 s.
+Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The whole CI run (``bash .ci/run`` on a clean clone of commit 4c10bb6, 8 cores) took 24 minutes, of which the spec group of dac.toml took 608 s and its two planted faults 703 s. The drawn core's own configuration took under 3 minutes.
 
 Second review
 -------------
@@ -120,3 +120,71 @@ Second review
      - An NMOS pair in an isolated p-well recovers only about 30 mV of tail headroom at ss_cold and 3.0 V.
      - The op-amp uses a PMOS pair whose n-well sits on the tail, sized at 1000 um2 a device for the offset.
      - opamp_dc prints the saturation margin (Vds less Vdsat) of the tail, the pair and the cascodes, under the own row opamp_headroom (at least 0.1 V). The least is 0.168 V on the input pair at ss_hot, and 0.216 V on the tail at ss_cold (the CI run of commit 07474a4).
+
+Review of the landed circuits
+-----------------------------
+
+These cases come from a reading of the landed netlists, decks and waveforms with a few runs. Figures marked extracted are on the drawn ladder core, with the op-amp and decoder on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - The 20 fixed seeds of the locked rows hide the offset tail. Every one of them holds the offset under 0.76 mV against a sigma near 0.6 mV.
+     - Own rows inl_trimmed_60 and dnl_trimmed_60 at tt over 60 samples, and the stretch row offset_60, which prints each sample's offset magnitude from the model extraction beside its INL. The locked rows stay at 20 samples.
+     - Rows inl_trimmed_60 and dnl_trimmed_60 in the CI run of commit 4c10bb6 (model on the extracted core): trimmed INL at most 0.320 LSB and DNL at most 0.192 LSB. The largest offset of the 60 samples is 1.868 mV, at sample 40, which also gives the worst INL. The 20 locked samples give at most 0.278 LSB over the five corners.
+   * - 2
+     - The trim and the model ignored vcm - vret, so vcm 1 mV above vret raised the model-to-transistor error to 0.164 LSB.
+     - The trim takes the offset as the output at code 0 less vret. The model carries vcm and vret as separate pins, and ``--at vcm_offset`` now reaches the command benches, the model deck and the model extraction.
+     - ``tests/test_model.py`` (vcm 1 mV above or below vret with no op-amp offset gives the nominal codes, and known answers of the offset against vret). ``sim agreement tt --at vcm_offset=1m`` gives 0.0016 and 0.0017 LSB, and ``sim linearity tt --at vcm_offset=1m`` a trimmed INL of at most 0.342 LSB over 20 samples and 0.462 LSB over 60 (extracted, commit 2d11adc). The datasheet gives the tolerance on vcm - vret.
+   * - 3
+     - The combined models give a res_high_po_1p41 unit only its area capacitance (26 fF), against 47 fF with the perimeter in the kit's own device model.
+     - The extraction gives the resistor body no capacitance either (the mid net of a leg, which joins only two unit ends, carries 3.9 fF to vss and 33 fF in all, nearly all of it to neighbouring wires). So the perimeter part is missing from every run, and it is recorded instead by ``make perimeter``, which adds 10.5 fF at each end of every unit to the extracted stability run at ff_hot.
+     - ``make perimeter`` (commit ae5216a, extracted): the phase margin at code zero falls from 68.5 to 66.9 degrees and at full scale from 79.2 to 77.0 degrees, against 55.
+   * - 4
+     - The feedback capacitor's bottom plate (metal3) sat on the summing node.
+     - The capacitor is turned round (``xcf sum out``), so the op-amp drives the bottom plate.
+     - LVS of the drawn core, in which the MIM's second terminal is on out (``signoff run signoff/dac_core.toml``).
+
+Review of the plan's additions
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 33 33
+
+   * - No.
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - The model extraction read each branch current by device name, which the extracted netlist does not keep.
+     - layout/dac_core.tcl labels every net that a bench or the extraction probes, and dac/extract.py finds each resistor by the two nets it joins in the netlist being simulated, with its orientation. A branch joined by no resistor, or by more than one, fails.
+     - ``tests/test_extract.py``, including ``test_every_branch_resolves_on_the_extracted_core`` on build/extracted/dac_core.spice. Linearity and agreement at every corner in CI (extracted).
+   * - 2
+     - The level shifter's hard case (dvdd 1.62 V against vdd 3.6 V at ss and -40 C) lies on no locked corner.
+     - A shifter bench that sets vdd to 3.6 V after the header at every corner.
+     - Not built yet. The level shifters and the register logic are on signoff/pending.
+   * - 3
+     - A binary-leg fault written as one dropped unit crashes the model extraction instead of moving its DNL.
+     - The fault draws both units of bit 6 at half length (86.25 um) and keeps every name and net.
+     - ``[[fault]]`` tests/faults/binary_leg_half_length.patch, which must fail dnl_trimmed. A trial run of the fault gave 47.0 to 48.2 LSB of DNL in all 100 runs.
+   * - 4
+     - Bus resistance was guarded by a hand count only, and a narrow metal1 bus would hide several ohms on vret.
+     - The layout script computes the resistance of the sum and vret buses from their drawn widths and lengths, from the farthest switch to the port, and fails the build above 0.5 Ohm.
+     - ``make layout`` prints 0.352 Ohm for sum (metal3, 18 um wide) and 0.350 Ohm for vret (metal3, 10 um wide). Vias are not counted. ``tests/test_layout.py`` checks the printed lines.
+   * - 5
+     - A floating deep n-well passes DRC and LVS.
+     - The deep n-well's ring and the isolated p-well's guard rings are strapped to vret on metal. The layout build fails on the generators' "must be at least" message.
+     - ``tests/test_layout.py`` fails on any extracted net whose name ends in ``dw`` and on a missing extraction.
+
+The register-logic cases of this review (the power-up order, the whole circuit under its logic and its run time) belong to parts that are not built yet.
+
+The layout fault of the plan, a unit wired into the neighbouring leg, is the ``[[fault]]`` tests/faults/layout_unit_wrong_leg.patch of signoff/dac_core.toml, which LVS must catch. The compensation slip is the ``[[fault]]`` tests/faults/compensation_slip.patch of signoff/dac.toml. It leaves out the nulling resistor, which gave a phase margin of 39.3 degrees at code zero at ff_hot on the schematic. Halving the Miller capacitor gave 51.0 degrees there, also below 55, but with less room. A slip that returned the Miller network to the mirror node made the loop oscillate while the phase-margin measurement still printed 342 degrees. The measurement now refuses a loop whose phase leads before the crossing (doc/notes/stability-rising-phase.md).
+
+Before the corners were taken as closed, the shortest bench of each block ran once at the crossings that the locked corners leave out (slow devices at 3.6 V and -40 C, fast devices at 3.0 V and 125 C, and the passives moved against the devices). Every row is met there on the extracted core (``make crossings``, doc/crossings.md). The lowest figures are the op-amp gain, 76.8 dB, and the phase margin at code zero, 68.3 degrees, both with fast devices at 125 C and 3.0 V.
