@@ -1,0 +1,23 @@
+# ORFS configuration of the register logic on sky130hd
+FLOW_CONFIG_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+LOGIC_ROOT := $(abspath $(FLOW_CONFIG_DIR)/..)
+KIT_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = dac_registers
+export DESIGN_NICKNAME = dac_registers
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(LOGIC_ROOT)/rtl/dac_registers.sv
+export SDC_FILE = $(FLOW_CONFIG_DIR)/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Timing corners
+# The slow library sits just under dvdd's 1.62 V at ss and the fast one just under its 1.98 V at ff.
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan and placement
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
