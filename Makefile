@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup model netlists layout main test pytest signoff crossings perimeter clean
+.PHONY: all setup model netlists logic layout main test pytest signoff crossings perimeter clean
 
 all: main
 
@@ -26,6 +26,19 @@ netlists: setup
 	$(PYTHON) circuits/dac_core.py
 	$(PYTHON) benches/make_decks.py
 
+# register logic on the kit's cells, synthesised by the stock flow for the whole-circuit bench
+LOGIC_SYNTH := build/logic/synth/results/sky130hd/dac_registers/base/1_2_yosys.v
+
+logic: build/logic/dac_registers.spice
+
+$(LOGIC_SYNTH): rtl/dac_registers.sv flow/config.mk flow/constraint.sdc
+	rm -rf build/logic/synth && mkdir -p build/logic
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/logic/synth NUM_CORES=1 synth \
+		> build/logic/synth.log 2>&1 || { tail -20 build/logic/synth.log; exit 1; }
+
+build/logic/dac_registers.spice: $(LOGIC_SYNTH) benches/gate_netlist.py | setup
+	$(PYTHON) benches/gate_netlist.py $< $@
+
 # ladder core layout; a generator that refused its box draws nothing, so its message fails the build
 layout: build/layout/dac_core.gds
 
@@ -39,14 +52,14 @@ build/layout/dac_core.gds: layout/dac_core.tcl
 build/extracted/dac_core.spice: build/layout/dac_core.gds circuits/dac_core.py signoff/dac_core.toml
 	$(SIGNOFF) extract signoff/dac_core.toml dac_core
 
-main: setup model netlists layout
+main: setup model netlists logic layout
 	$(SIGNOFF) sim signoff/dac.toml ramp --corner tt
 	$(PYTHON) doc/plot_ramp.py build/signoff doc/ramp_tt.png
 
-pytest: setup model netlists layout build/extracted/dac_core.spice
+pytest: setup model netlists logic layout build/extracted/dac_core.spice
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup model netlists layout
+signoff: setup model netlists logic layout
 	$(SIGNOFF) run signoff/dac.toml
 	$(SIGNOFF) run signoff/dac_core.toml
 

@@ -38,7 +38,10 @@ def worst(values):
 
 
 def _checked(values, what, shortest=2):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{what} is not a list of numbers: {error}") from None
     if array.ndim != 1 or len(array) < shortest:
         raise MeasurementError(f"{what} must be a list of at least {shortest} numbers, got shape {array.shape}")
     if not np.all(np.isfinite(array)):

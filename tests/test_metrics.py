@@ -40,7 +40,7 @@ def test_worst_takes_the_largest_magnitude_in_either_order(values, expected):
     assert worst(values[::-1]) == (expected[0], len(values) - 1 - expected[1])
 
 
-@pytest.mark.parametrize("bad", [[], [1.0], [0.0, float("nan"), 1.0], [[0.0, 1.0]], [2.0, 2.0], "garbage"])
+@pytest.mark.parametrize("bad", [[], [1.0], [0.0, float("nan"), 1.0], [[0.0, 1.0]], [2.0, 2.0], "garbage", [0.0, "x", 1.0], None])
 def test_bad_input_fails(bad):
-    with pytest.raises((MeasurementError, ValueError)):
+    with pytest.raises(MeasurementError):
         inl(bad)

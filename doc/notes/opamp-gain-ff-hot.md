@@ -2,7 +2,7 @@
 
 ## What failed
 
-With mirror loads of 16/8 um and an output NMOS (xdrive) of 100/1 um, the DC gain at full scale was 72.3 dB at ff_hot, just above the 72 dB limit. It was taken from the full-scale gain deck, which has Rf and the ladder stand-in as the load and a large inductor between the summing node and the inverting input.
+With mirror loads of 16/8 um and an output NMOS (xdrive) of 100/1 um, the DC gain at full scale was 72.3 dB at ff_hot, just above the 72 dB limit. It was taken from the opamp_dc bench, whose load at the time was Rf and a resistor stand-in for the ladder, with a large inductor between the summing node and the inverting input.
 
 ## Cause
 
@@ -10,4 +10,4 @@ The first-stage output sits at the gate voltage of xdrive, which is lowest at ff
 
 ## Fix
 
-The loads were widened to 24/8 um, which lowers their vdsat, and xdrive was narrowed to 50/1 um, which raises its gate voltage. xload_o now has 0.43 V of margin at ff_hot, and the full-scale gain in the same deck is 76.7 dB at ff_hot and 87.0 dB at tt. The narrower xdrive lowers the second pole a little. Phase margin at code zero in the loop-gain deck stays above 71 degrees at every corner.
+The loads were widened to 24/8 um, which lowers their vdsat, and xdrive was narrowed to 50/1 um, which raises its gate voltage. This gives xload_o more margin at ff_hot, and the opamp_gain row of the README's results table is today's full-scale gain. The narrower xdrive lowers the second pole a little, which the phase_margin rows cover.

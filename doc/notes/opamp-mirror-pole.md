@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first cut of the op-amp had NMOS mirror loads of W/L = 20/20 um, a pair of 200/4 um at 10 uA per side and 5.7 pF of Miller capacitance. At code zero its phase margin was 52 degrees at tt and 49 degrees at ff_cold with no capacitor across Rf, and adding 1 pF there only brought tt to 54 degrees. These figures come from the loop-gain deck with a double-injection (Tian) probe at the op-amp output, code zero, 10 pF load and 0.6 pF of extra summing-node capacitance.
+The first cut of the op-amp had NMOS mirror loads of W/L = 20/20 um, a pair of 200/4 um at 10 uA per side and 5.7 pF of Miller capacitance. At code zero its phase margin was 52 degrees at tt and 49 degrees at ff_cold with no capacitor across Rf, and adding 1 pF there only brought tt to 54 degrees. These figures come from an early version of the stability bench (double-injection probe at the op-amp output, code zero, 10 pF load), which then carried 0.6 pF of estimated summing-node capacitance.
 
 ## Cause
 
@@ -10,6 +10,6 @@ The long loads were chosen for matching, but they put about 1.9 pF on the mirror
 
 ## Fix
 
-The mirror pole sits at roughly mu Vov / L^2, while the loads' share of the offset goes as 1/L for a fixed overdrive. So the loads were shortened to 24/8 um and the first stage was moved to 20 uA per side with a 400/2.5 um pair. The larger pair gm lowers the loads' offset share again, and the Miller capacitor was raised to 11 pF to keep the crossover near 3 MHz at ss_hot. The offset sigma stays at 0.60 mV from A_VT (0.62 mV over 100 mismatch seeds of the offset deck at tt).
+The mirror pole sits at roughly mu Vov / L^2, while the loads' share of the offset goes as 1/L for a fixed overdrive. So the loads were shortened to 24/8 um and the first stage was moved to 20 uA per side with a 400/2.5 um pair. The larger pair gm lowers the loads' offset share again, and the Miller capacitor was raised to 11 pF to keep the crossover near 3 MHz at ss_hot. From A_VT the offset sigma stays at 0.60 mV. The project's own spread of the offset is the offset_60 row, 60 mismatch samples at tt, in the README's results table.
 
-The mirror pole is now near 19 MHz at tt (0.85 pF against 102 uS). Phase margin at code zero in the same loop-gain deck is 84 degrees at tt and 71 degrees at ff_hot, the worst corner.
+The mirror pole is now near 19 MHz at tt (0.85 pF against 102 uS, from the operating point). The phase margins of today's design are the phase_margin rows of the README's results table.
