@@ -27,7 +27,7 @@ def read_record(path):
             table = np.loadtxt(stream, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{path} cannot be read as numbers: {error}") from error
-    needed = ["time", "v(vdd)", "i(vsupply)"] + [f"v({pin})" for pin in PINS]
+    needed = ["time", "v(vdd)", "v(dvdd)", "i(vsupply)"] + [f"v({pin})" for pin in PINS]
     needed += [f"v({side}_{pair})" for pair in PAIRS for side in ("sum", "ret")]
     missing = [name for name in needed if name not in names]
     if missing:
@@ -66,12 +66,12 @@ def steered(code):
 
 def code_at(record, moment):
     levels = [np.interp(moment, record["time"], record[f"v({pin})"]) for pin in PINS]
-    return sum(1 << bit for bit, level in enumerate(levels) if level > record["v(vdd)"][0] / 2)
+    return sum(1 << bit for bit, level in enumerate(levels) if level > record["v(dvdd)"][0] / 2)
 
 
 def edges(record):
-    """Start of each code step (its first pin's 50 % point) and the end of the window that it owns."""
-    time, half = record["time"], record["v(vdd)"][0] / 2
+    """Start of each code step (its first pin's 50 % point of dvdd) and the end of the window that it owns."""
+    time, half = record["time"], record["v(dvdd)"][0] / 2
     points = sorted(moment for pin in PINS for moment in level_crossings(time, record[f"v({pin})"], half))
     if not points:
         raise MeasurementError("no code pin switches")

@@ -1,14 +1,30 @@
-* Thermometer decoder and switch drivers alone, code stepped over every leg and bit
+* Thermometer decoder and switch drivers behind their level shifters, code stepped over every leg and bit
 .include ../circuits/dac10.spice
 
-.param vdig = {vdd}
+.param vdig = {dvdd}
 vsupply vdd 0 {vdd}
+vdigital digital 0 {dvdd}
+rdigital digital dvdd 1
+* The shifters draw vdd from their own source, so that the idle current is the decoder's.
+vsupply_shifters vdd_shifters 0 {vdd}
 
 * The default gmin of 1e-12 S across every junction would draw more than the
 * decoder leaks at cold, so it is lowered for the idle current.
 .option gmin=1e-15
 
-xdut vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+* code pins at dvdd levels, shifted to vdd as in dac10
+xshift_code9 vdd_shifters dvdd 0 code9 code9_high level_shifter
+xshift_code8 vdd_shifters dvdd 0 code8 code8_high level_shifter
+xshift_code7 vdd_shifters dvdd 0 code7 code7_high level_shifter
+xshift_code6 vdd_shifters dvdd 0 code6 code6_high level_shifter
+xshift_code5 vdd_shifters dvdd 0 code5 code5_high level_shifter
+xshift_code4 vdd_shifters dvdd 0 code4 code4_high level_shifter
+xshift_code3 vdd_shifters dvdd 0 code3 code3_high level_shifter
+xshift_code2 vdd_shifters dvdd 0 code2 code2_high level_shifter
+xshift_code1 vdd_shifters dvdd 0 code1 code1_high level_shifter
+xshift_code0 vdd_shifters dvdd 0 code0 code0_high level_shifter
+
+xdut vdd 0 code9_high code8_high code7_high code6_high code5_high code4_high code3_high code2_high code1_high code0_high
 + sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7
 + sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6
 + thermo_decoder
@@ -69,7 +85,7 @@ vcode0 code0_pin 0 pwl(0 0 8e-07 0 8.05e-07 {vdig} 1e-06 {vdig} 1.005e-06 0 1.8e
 rcode0 code0_pin code0 1k
 
 .control
-save v(vdd) i(vsupply) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(vdd) v(dvdd) i(vsupply) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(sum_t1) v(sum_t2) v(sum_t3) v(sum_t4) v(sum_t5) v(sum_t6) v(sum_t7)
 + v(ret_t1) v(ret_t2) v(ret_t3) v(ret_t4) v(ret_t5) v(ret_t6) v(ret_t7)
 + v(sum_b0) v(sum_b1) v(sum_b2) v(sum_b3) v(sum_b4) v(sum_b5) v(sum_b6)
@@ -77,7 +93,7 @@ save v(vdd) i(vsupply) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(c
 tran 0.1n 4.4u 0 0.2n
 set wr_singlescale
 set wr_vecnames
-wrdata decoder.txt v(vdd) i(vsupply) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata decoder.txt v(vdd) v(dvdd) i(vsupply) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(sum_t1) v(sum_t2) v(sum_t3) v(sum_t4) v(sum_t5) v(sum_t6) v(sum_t7)
 + v(ret_t1) v(ret_t2) v(ret_t3) v(ret_t4) v(ret_t5) v(ret_t6) v(ret_t7)
 + v(sum_b0) v(sum_b1) v(sum_b2) v(sum_b3) v(sum_b4) v(sum_b5) v(sum_b6)

@@ -1,9 +1,11 @@
 * Bench supplies, references and load of the DAC
-.param vdig = {vdd}
+.param vdig = {dvdd}
 .func bit(value, position) {floor(value / pow(2, position)) - 2 * floor(value / pow(2, position + 1))}
 
 * supplies and references through their source impedances
 vsupply vdd 0 {vdd}
+vdigital digital 0 {dvdd}
+rdigital digital dvdd 1
 vreference reference 0 0.4
 rreference reference vref 10
 * vcm_offset lifts vcm above vret, which acts on the ladder as an op-amp offset does

@@ -1,4 +1,4 @@
-* Static code pins of the DAC, from the parameter code, through 1 kOhm
+* Static code pins of the DAC at dvdd levels, from the parameter code, through 1 kOhm
 .param code = 0
 vcode9 code9_pin 0 {vdig * bit(code, 9)}
 rcode9 code9_pin code9 1k

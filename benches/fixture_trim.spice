@@ -1,4 +1,4 @@
-* Static trim pins of the DAC, every leg at trim_code, through 1 kOhm
+* Static trim pins of the DAC at dvdd levels, every leg at trim_code, through 1 kOhm
 .param trim_code = 7
 vtrim1_0 trim1_0_pin 0 {vdig * bit(trim_code, 0)}
 rtrim1_0 trim1_0_pin trim1_0 1k

@@ -29,6 +29,7 @@ def main():
     print(f"opamp_gain_db = {20 * np.log10(parameters['gain']):.2f}")
     print(f"trim_temperature_c = {measurement.temperature:g}")
     print(f"trim_supply_v = {measurement.supply:g}")
+    print(f"trim_dvdd_v = {measurement.digital_supply:g}")
     for leg, code in enumerate(result.codes, start=1):
         print(f"trim_code_{leg} = {code}")
     print(f"trim_at_range_end = {len(result.at_range_end)}")

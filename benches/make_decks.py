@@ -43,7 +43,7 @@ def stepped_pins(codes, times):
 
 def dut(name="xdut", out="out"):
     pins = " ".join(f"code{bit}" for bit in range(9, -1, -1))
-    return [f"{name} vdd 0 vref vcm vret ibias {out}", f"+ {pins}", TRIMS, "+ dac10"]
+    return [f"{name} vdd dvdd 0 vref vcm vret ibias {out}", f"+ {pins}", TRIMS, "+ dac10"]
 
 
 def opamp_dc():
@@ -54,7 +54,7 @@ def opamp_dc():
         out = "out" if name == "zero" else f"out_{name}"
         pins = " ".join(f"{name}{bit}" for bit in range(9, -1, -1))
         bias = "ibias" if name == "zero" else f"ibias_{name}"
-        lines += ["", f"x{name} vdd 0 vref vcm vret {bias} {out} {out} inverting_{name} sum_{name}", f"+ {pins}", TRIMS, "+ dac10_loop"]
+        lines += ["", f"x{name} vdd dvdd 0 vref vcm vret {bias} {out} {out} inverting_{name} sum_{name}", f"+ {pins}", TRIMS, "+ dac10_loop"]
         if name != "zero":
             lines += [f"cload_{name} {out} 0 10p", f"* this copy's own 10 uA bias, as each DAC in use has", f"ibiassource_{name} 0 {bias} 10u"]
         lines += [f"lbreak_{name} sum_{name} inverting_{name} 1e9", f"cinject_{name} inject inverting_{name} 1"]

@@ -40,7 +40,7 @@ def index_pins():
 def dut():
     pins = " ".join(f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1))
     trims = " ".join(f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(4))
-    return f"xdut vdd 0 vref vcm vret ibias out {pins} {trims} dac10"
+    return f"xdut vdd dvdd 0 vref vcm vret ibias out {pins} {trims} dac10"
 
 
 def set_code(code, vdig):

@@ -12,6 +12,7 @@ from .waveform import read_columns
 
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 3.3
+TRIM_DIGITAL_SUPPLY = 1.8
 
 
 class Bench:
@@ -23,6 +24,7 @@ class Bench:
             self.header = Path(environment["SIGNOFF_HEADER"])
             self.netlist = Path(environment["SIGNOFF_NETLIST"])
             self.supply = float(environment["SIGNOFF_VDD"])
+            self.digital_supply = spice_number(environment["SIGNOFF_DVDD"])
             self.temperature = float(environment["SIGNOFF_TEMP"])
             # vret's source resistance and vcm above vret, 1 Ohm and 0 V unless a run sets them
             self.return_resistance = spice_number(environment.get("SIGNOFF_RETURN_RESISTANCE", "1"))
@@ -66,8 +68,8 @@ def spice_environment(environment):
 
 def measure_for_trim(bench):
     """Outputs at the trim conditions: zero, each binary bit, each thermometer code and leg 1's trim table."""
-    vdig = TRIM_SUPPLY
-    control = ["op"] + print_value("trim_vdd", "v(vdd)")
+    vdig = TRIM_DIGITAL_SUPPLY
+    control = ["op"] + print_value("trim_vdd", "v(vdd)") + print_value("trim_dvdd", "v(dvdd)")
     control += set_trims([trim.NOMINAL] * ladder.LEGS, vdig)
     for code in trim.measured_codes():
         control += set_code(code, vdig) + ["op"] + print_value(f"out_{code:04d}", "v(out)")
@@ -76,23 +78,24 @@ def measure_for_trim(bench):
     control += set_code(ladder.SEGMENT, vdig)
     for code in range(trim.TRIM_CODES):
         control += set_trim(1, code, vdig) + ["op"] + print_value(f"table_{code:02d}", "v(out)")
-    conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}"]
-    deck = transistor_deck("Trim measurement at 27 C and 3.3 V", bench.header, bench.netlist, vdig, control, conditions,
+    conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}", f".param dvdd={TRIM_DIGITAL_SUPPLY:g}"]
+    deck = transistor_deck("Trim measurement at 27 C, 3.3 V and dvdd 1.8 V", bench.header, bench.netlist, vdig, control, conditions,
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     log = bench.run(deck, "trim")
     temperature, supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)
+    _, digital_supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_DIGITAL_SUPPLY, "trim_dvdd")
     found = spice.values(log)
     codes = trim.measured_codes()
     outputs = dict(zip(codes, spice.require(found, [f"out_{code:04d}" for code in codes])))
     table = spice.require(found, [f"table_{code:02d}" for code in range(trim.TRIM_CODES)])
     vret, vcm = spice.require(found, ["trim_vret", "trim_vcm"])
     return trim.Measurement(vret=vret, vcm=vcm, outputs=outputs, leg_table=table, temperature=temperature, supply=supply,
-                            return_resistance=bench.return_resistance)
+                            digital_supply=digital_supply, return_resistance=bench.return_resistance)
 
 
 def extract_model(bench, trim_codes):
-    control = extract.control(bench.supply, trim_codes, bench.netlist)
-    deck = transistor_deck("Model parameters at the corner", bench.header, bench.netlist, bench.supply, control,
+    control = extract.control(bench.digital_supply, trim_codes, bench.netlist)
+    deck = transistor_deck("Model parameters at the corner", bench.header, bench.netlist, bench.digital_supply, control,
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     found = spice.values(bench.run(deck, "extract"))
     spice.require(found, extract.names())
@@ -105,7 +108,7 @@ def model_levels(bench, parameters, trim_codes, name):
 
 
 def transistor_levels(bench, trim_codes, name):
-    vdig = bench.supply
+    vdig = bench.digital_supply
     control = set_trims(trim_codes, vdig) + index_sweep_control(f"{name}.txt")
     deck = transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control, pins=index_pins(),
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)

@@ -32,6 +32,7 @@ class Measurement:
     conductance: np.ndarray = field(default=None, repr=False)
     temperature: float = float("nan")  # of the trim run, as its log reports it
     supply: float = float("nan")  # of the trim run, as its log prints it
+    digital_supply: float = float("nan")  # dvdd of the trim run, as its log prints it
 
     def __post_init__(self):
         missing = [code for code in measured_codes() if code not in self.outputs]

@@ -60,6 +60,16 @@ def test_trim_log_with_one_analysis_at_another_temperature_is_refused():
         spice.check_conditions(log, 27.0, 3.3)
 
 
+def test_trim_log_at_a_corner_dvdd_is_refused():
+    log = trim_log(27, 3.3) + "trim_dvdd = 1.800000e+00\n"
+    assert spice.check_conditions(log, 27.0, 1.8, "trim_dvdd") == (27.0, 1.8)
+    for dvdd in (1.62, 1.98):
+        with pytest.raises(MeasurementError):
+            spice.check_conditions(trim_log(27, 3.3) + f"trim_dvdd = {dvdd:e}\n", 27.0, 1.8, "trim_dvdd")
+    with pytest.raises(MeasurementError):
+        spice.check_conditions(trim_log(27, 3.3), 27.0, 1.8, "trim_dvdd")
+
+
 def test_trim_log_without_analysis_or_supply_is_refused():
     with pytest.raises(MeasurementError):
         spice.check_conditions("trim_vdd = 3.3\n", 27.0, 3.3)
@@ -245,7 +255,7 @@ def bench_environment(folder, **settings):
     (folder / "header.spice").write_text("* header\n")
     (folder / "cells.spice").write_text("* cells\n")
     return {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
-            "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "27",
+            "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": "3.3", "SIGNOFF_DVDD": "1.8", "SIGNOFF_TEMP": "27",
             "SPICE_USERINIT_DIR": str(folder)} | settings
 
 
@@ -254,6 +264,14 @@ def test_bench_takes_vcm_offset_and_return_resistance_from_the_run(tmp_path):
     assert (bench.vcm_offset, bench.return_resistance) == (pytest.approx(1e-3), pytest.approx(10.0))
     plain = flow.Bench(bench_environment(tmp_path))
     assert (plain.vcm_offset, plain.return_resistance) == (0.0, 1.0)
+
+
+def test_bench_takes_dvdd_from_the_run_and_needs_it(tmp_path):
+    assert flow.Bench(bench_environment(tmp_path, SIGNOFF_DVDD="1.62")).digital_supply == pytest.approx(1.62)
+    environment = bench_environment(tmp_path)
+    del environment["SIGNOFF_DVDD"]
+    with pytest.raises(SystemExit):
+        flow.Bench(environment)
 
 
 def test_bench_refuses_a_garbled_vcm_offset(tmp_path):
@@ -280,3 +298,54 @@ def test_perimeter_capacitance_goes_on_both_ends_of_each_unit_only():
     assert all(words[3] == "1e-14" for words in capacitors)
     with pytest.raises(SystemExit):
         perimeter.with_perimeter(".subckt opamp a b\n.ends opamp\n")
+
+
+# top level and its pins
+
+PINS = [f"code{bit}" for bit in range(9, -1, -1)] + [f"trim{leg}_{bit}" for leg in range(1, 8) for bit in range(4)]
+
+
+def subcircuit(text, name):
+    lines = extract.logical_lines(text)
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    return lines[start:end + 1]
+
+
+def instances(lines, cell):
+    return [line.split() for line in lines if line.split()[0].startswith("x") and line.split()[-1] == cell]
+
+
+def test_every_code_and_trim_pin_reaches_its_block_through_one_shifter():
+    lines = subcircuit((ROOT / "circuits/dac10.spice").read_text(), "dac10_loop")
+    assert lines[0].split()[2:5] == ["vdd", "dvdd", "vss"]
+    shifters = instances(lines, "level_shifter")
+    assert len(shifters) == 38
+    assert all(words[1:4] == ["vdd", "dvdd", "vss"] and len(words) == 7 for words in shifters)
+    assert sorted(words[4] for words in shifters) == sorted(PINS)
+    shifted = {words[4]: words[5] for words in shifters}
+    assert len(set(shifted.values())) == 38 and not set(shifted.values()) & set(PINS)
+    (decoder,), (core,) = instances(lines, "thermo_decoder"), instances(lines, "dac_core")
+    assert decoder[3:13] == [shifted[pin] for pin in PINS[:10]]
+    assert core[-29:-1] == [shifted[pin] for pin in PINS[10:]]
+    assert not (set(decoder) | set(core)) & set(PINS)
+
+
+def test_every_deck_gives_the_dac_its_dvdd_pin():
+    top = subcircuit((ROOT / "circuits/dac10.spice").read_text(), "dac10")
+    assert top[0].split()[2:5] == ["vdd", "dvdd", "vss"]
+    assert instances(top, "dac10_loop")[0][1:4] == ["vdd", "dvdd", "vss"]
+    found = 0
+    for path in sorted((ROOT / "benches").glob("*.sp")):
+        for words in (line.split() for line in extract.logical_lines(path.read_text())):
+            if words[0].startswith("x") and words[-1] in ("dac10", "dac10_loop"):
+                assert words[1:4] == ["vdd", "dvdd", "0"], path.name
+                found += 1
+    assert found >= 9
+    assert deck.dut().split()[1:4] == ["vdd", "dvdd", "0"]
+
+
+def test_fixture_drives_the_pins_at_dvdd():
+    text = deck.fixture_text(1.0)
+    assert ".param vdig = {dvdd}\n" in text
+    assert "vdigital digital 0 {dvdd}\n" in text and "rdigital digital dvdd 1\n" in text

@@ -9,6 +9,7 @@ from dac.metrics import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 3.0
+DVDD = 1.62
 STEP = 200e-9
 EDGE = 5e-9
 
@@ -24,16 +25,17 @@ decoder = load_post()
 
 
 def record(codes, lags, lead=1e-9, ramp=2e-9, idle=1e-9):
-    """A decoder run with ideal ramps: every pair that changes over rises `lead` and falls
-    `lags[step]` after the pins' 50 % point."""
+    """A decoder run with ideal ramps: code pins at dvdd levels, and every pair that changes over
+    rises `lead` and falls `lags[step]` after the pins' 50 % point."""
     time = np.arange(0.0, len(codes) * STEP, 0.05e-9)
-    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "i(vsupply)": np.full_like(time, -idle)}
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(dvdd)": np.full_like(time, DVDD),
+               "i(vsupply)": np.full_like(time, -idle)}
     for bit in range(10):
         points = [(0.0, (codes[0] >> bit) & 1)]
         for index, code in enumerate(codes[1:], 1):
             if (code >> bit) & 1 != points[-1][1]:
                 points += [(index * STEP, points[-1][1]), (index * STEP + EDGE, (code >> bit) & 1)]
-        columns[f"v(code{bit})"] = VDD * np.interp(time, *zip(*points))
+        columns[f"v(code{bit})"] = DVDD * np.interp(time, *zip(*points))
     moments = [index * STEP + EDGE / 2 for index in range(1, len(codes))]
     for pair in decoder.PAIRS:
         on = [int(pair in decoder.steered(code)) for code in codes]
