@@ -1,6 +1,5 @@
 """Pin-driven view of the model against the transistors at the transfer bench's codes."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -92,10 +91,7 @@ def largest_error(model, transistors, codes):
 
 def main():
     bench = flow.Bench()
-    try:
-        dvdd = flow.spice_number(os.environ["SIGNOFF_DVDD"])
-    except KeyError:
-        raise SystemExit("the bench needs SIGNOFF_DVDD in its environment") from None
+    dvdd = bench.digital_supply
     result = trim.search(flow.measure_for_trim(bench))
     parameters = flow.extract_model(bench, result.codes)
     settings = [(code, result.codes) for code in TRANSFER_CODES]
