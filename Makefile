@@ -15,9 +15,13 @@ $(VENV)/done: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-model: build/dac10_model.osdi
+model: build/dac10_model.osdi build/dac10_pins.osdi
 
-build/dac10_model.osdi: model/dac10_model.va
+build/dac10_model.osdi: model/dac10_model.va model/dac10_network.vams
+	mkdir -p build
+	openvaf $< -o $@
+
+build/dac10_pins.osdi: model/dac10_pins.va model/dac10_network.vams
 	mkdir -p build
 	openvaf $< -o $@
 
