@@ -1,7 +1,7 @@
 """The pin-driven view against the static model, its pin threshold, and the bench's error figure."""
 
-import importlib.util
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,15 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 LSB = 1.0 / 1024
 PINS_IDEAL = {"vref_resistance": 1e-3, "vcm_resistance": 1e-3, "vret_resistance": 1e-3}
 
-
-def load(path):
-    spec = importlib.util.spec_from_file_location(Path(path).stem + "_module", ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load("benches/model_pins.py")
+sys.path.insert(0, str(ROOT / "benches"))
+import model_pins as bench  # noqa: E402
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,6 @@
 """The datasheet plots' readers: worst-sample picker, leg resistance table, and missing or garbled runs."""
 
-import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -8,15 +8,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-
-def load(path):
-    spec = importlib.util.spec_from_file_location(Path(path).stem + "_module", ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-plots = load("doc/plot_datasheet.py")
+sys.path.insert(0, str(ROOT / "doc"))
+import plot_datasheet as plots  # noqa: E402
 
 
 def linearity_runs(folder, values):
