@@ -37,6 +37,32 @@ def index_pins():
     return lines
 
 
+def table_pins(codes):
+    """Code pins through 1 kOhm that follow the source vindex through a table: index i puts codes[i] on the pins."""
+    table = str(codes[-1])
+    for index in range(len(codes) - 2, -1, -1):
+        table = f"(x < {index + 0.5:g} ? {codes[index]} : {table})"
+    lines = ["vindex index 0 0", f".func table_code(x) {{{table}}}",
+             ".func table_pin(position) {vdig * (floor(table_code(v(index)) / pow(2, position))"
+             " - 2 * floor(table_code(v(index)) / pow(2, position + 1)))}"]
+    for bit in range(ladder.BITS - 1, -1, -1):
+        lines += [f"bcode{bit} code{bit}_pin 0 v = table_pin({bit})", f"rcode{bit} code{bit}_pin code{bit} 1k"]
+    return lines
+
+
+def swept_trim(leg, start):
+    """benches/fixture_trim.spice with one leg's trim pins following the source vtrimindex, one trim code a volt."""
+    text = (BENCHES / "fixture_trim.spice").read_text()
+    source = re.compile(rf"^vtrim{leg}_\d .*$\n", re.M)
+    if len(source.findall(text)) != 4:
+        raise ValueError(f"benches/fixture_trim.spice must drive leg {leg}'s four trim pins from sources vtrim{leg}_0 to _3")
+    lines = [source.sub("", text), f"vtrimindex trimindex 0 {start}",
+             ".func trim_pin(position) {vdig * (floor((v(trimindex) + 0.5) / pow(2, position))"
+             " - 2 * floor((v(trimindex) + 0.5) / pow(2, position + 1)))}"]
+    lines += [f"btrim{leg}_{bit} trim{leg}_{bit}_pin 0 v = trim_pin({bit})" for bit in range(4)]
+    return "\n".join(lines)
+
+
 def dut():
     pins = " ".join(f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1))
     trims = " ".join(f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(4))
@@ -70,11 +96,13 @@ def fixture_text(return_resistance, vcm_offset=0.0):
     return text
 
 
-def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None, return_resistance=1.0, vcm_offset=0.0):
+def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None, return_resistance=1.0, vcm_offset=0.0,
+                    trims=None):
     """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts.
-    pins are the code pins' cards, by default static sources that set_code alters."""
+    pins are the code pins' cards, by default static sources that set_code alters, and trims the trim pins' cards,
+    by default benches/fixture_trim.spice."""
     fixture = fixture_text(return_resistance, vcm_offset)
-    trims = (BENCHES / "fixture_trim.spice").read_text()
+    trims = (BENCHES / "fixture_trim.spice").read_text() if trims is None else trims
     lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', PRECISION,
              top_level(), fixture, trims, *(code_pins() if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import extract, ladder, model, spice, trim
-from .deck import ROOT, index_pins, index_sweep_control, print_value, set_code, set_trim, set_trims, transistor_deck
+from .deck import ROOT, index_pins, index_sweep_control, print_value, set_trims, swept_trim, table_pins, transistor_deck
 from .waveform import read_columns
 
 TRIM_TEMPERATURE = 27.0
@@ -67,25 +67,28 @@ def spice_environment(environment):
 
 
 def measure_for_trim(bench):
-    """Outputs at the trim conditions: zero, each binary bit, each thermometer code and leg 1's trim table."""
+    """Outputs at the trim conditions: zero, each binary bit, each thermometer code and leg 1's trim table.
+
+    Both sets are DC sweeps of an index source, which start each point from the last and take a few seconds
+    where an operating point a code took 0.5 s each."""
     vdig = TRIM_DIGITAL_SUPPLY
+    codes = trim.measured_codes()
     control = ["op"] + print_value("trim_vdd", "v(vdd)") + print_value("trim_dvdd", "v(dvdd)")
-    control += set_trims([trim.NOMINAL] * ladder.LEGS, vdig)
-    for code in trim.measured_codes():
-        control += set_code(code, vdig) + ["op"] + print_value(f"out_{code:04d}", "v(out)")
-        if code == 0:
-            control += print_value("trim_vret", "v(vret)") + print_value("trim_vcm", "v(vcm)")
-    control += set_code(ladder.SEGMENT, vdig)
+    control += print_value("trim_vret", "v(vret)") + print_value("trim_vcm", "v(vcm)")
+    control += [f"dc vindex 0 {len(codes) - 1} 1"]
+    for index, code in enumerate(codes):
+        control += print_value(f"out_{code:04d}", f"v(out)[{index}]")
+    control += [f"alter vindex dc = {codes.index(ladder.SEGMENT)}", f"dc vtrimindex 0 {trim.TRIM_CODES - 1} 1"]
     for code in range(trim.TRIM_CODES):
-        control += set_trim(1, code, vdig) + ["op"] + print_value(f"table_{code:02d}", "v(out)")
+        control += print_value(f"table_{code:02d}", f"v(out)[{code}]")
     conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}", f".param dvdd={TRIM_DIGITAL_SUPPLY:g}"]
     deck = transistor_deck("Trim measurement at 27 C, 3.3 V and dvdd 1.8 V", bench.header, bench.netlist, vdig, control, conditions,
+                           pins=table_pins(codes), trims=swept_trim(1, trim.NOMINAL),
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     log = bench.run(deck, "trim")
     temperature, supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)
     _, digital_supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_DIGITAL_SUPPLY, "trim_dvdd")
     found = spice.values(log)
-    codes = trim.measured_codes()
     outputs = dict(zip(codes, spice.require(found, [f"out_{code:04d}" for code in codes])))
     table = spice.require(found, [f"table_{code:02d}" for code in range(trim.TRIM_CODES)])
     vret, vcm = spice.require(found, ["trim_vret", "trim_vcm"])

@@ -349,3 +349,27 @@ def test_fixture_drives_the_pins_at_dvdd():
     text = deck.fixture_text(1.0)
     assert ".param vdig = {dvdd}\n" in text
     assert "vdigital digital 0 {dvdd}\n" in text and "rdigital digital dvdd 1\n" in text
+
+
+
+def test_table_and_trim_sweeps_put_each_code_on_the_pins(tmp_path):
+    # the trim deck's index sources alone with their pins, swept as the trim deck sweeps them
+    from dac import deck, trim
+
+    codes = trim.measured_codes()
+    lines = ["* table pins", ".param vdig = 1.8", ".func bit(value, position) {floor(value / pow(2, position))"
+             " - 2 * floor(value / pow(2, position + 1))}", *deck.table_pins(codes), deck.swept_trim(1, trim.NOMINAL)]
+    lines += [f"rload_code{bit} code{bit} 0 1meg" for bit in range(10)]
+    lines += [f"rload_trim{leg}_{bit} trim{leg}_{bit} 0 1meg" for leg in range(1, 8) for bit in range(4)]
+    code = " + ".join(f"(v(code{bit}) gt 0.9) * {1 << bit}" for bit in range(10))
+    trim1 = " + ".join(f"(v(trim1_{bit}) gt 0.9) * {1 << bit}" for bit in range(4))
+    trim2 = " + ".join(f"(v(trim2_{bit}) gt 0.9) * {1 << bit}" for bit in range(4))
+    lines += [".control", "set wr_singlescale", f"dc vindex 0 {len(codes) - 1} 1", f"let codes = {code}",
+              "wrdata codes.txt codes", "alter vindex dc = 8", "dc vtrimindex 0 15 1", f"let trims = {trim1}",
+              f"let others = {trim2}", f"let held = {code}", "wrdata trims.txt trims others held", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", tmp_path, "table")
+    assert [round(value) for value in np.loadtxt(tmp_path / "codes.txt")[:, 1]] == codes
+    trims = np.loadtxt(tmp_path / "trims.txt")
+    assert [round(value) for value in trims[:, 1]] == list(range(16))
+    assert set(np.round(trims[:, 2])) == {trim.NOMINAL}
+    assert set(np.round(trims[:, 3])) == {codes[8]} == {128}
