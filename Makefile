@@ -58,7 +58,7 @@ build/extracted/dac_core.spice: build/layout/dac_core.gds circuits/dac_core.py s
 
 main: setup model netlists logic layout
 	$(SIGNOFF) sim signoff/dac.toml ramp --corner tt
-	$(PYTHON) doc/plot_ramp.py build/signoff doc/ramp_tt.png
+	$(PYTHON) doc/plot_ramp.py build/signoff/dac.sim.ramp/spec/ramp/tt doc/ramp_tt.png "make at tt"
 
 pytest: setup model netlists logic layout build/extracted/dac_core.spice
 	$(PYTHON) -m pytest -q tests

@@ -122,9 +122,10 @@ def core_label(kinds):
 def blocks_label(kinds):
     others = [cell for cell, kind in kinds.items() if cell != "dac_core" and kind == "schematic"]
     label = core_label(kinds)
-    if others:
-        names = others[0] if len(others) == 1 else ", ".join(others[:-1]) + " and " + others[-1]
-        label += f", {names} schematic"
+    if len(others) == 1:
+        label += f", {others[0]} schematic"
+    elif others:
+        label += ", other blocks schematic"
     return label
 
 

@@ -13,8 +13,8 @@ from dac.metrics import dnl, inl  # noqa: E402
 from dac.waveform import read_columns  # noqa: E402
 
 
-def main(build, image):
-    table = read_columns(Path(build) / "dac.sim.ramp" / "spec" / "ramp" / "tt" / "ramp.txt", 2)
+def main(folder, image, name):
+    table = read_columns(Path(folder) / "ramp.txt", 2)
     codes, out = table[:, 0], table[:, -1]
     if len(out) != 1024:
         raise SystemExit(f"the ramp holds {len(out)} codes, not 1024")
@@ -22,7 +22,8 @@ def main(build, image):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     upper.plot(codes, out, linewidth=1)
     upper.set_ylabel("out (V)")
-    upper.set_title("Whole DAC on transistors, tt, 10 pF, every trim at code 7")
+    upper.set_title(f"Whole DAC on transistors, extracted core, other blocks schematic\n"
+                    f"tt, 10 pF, every trim at code 7, {name}", fontsize=9)
     upper.grid(True, alpha=0.3)
 
     lower.plot(codes, inl(out), linewidth=0.8, label="INL")
@@ -38,4 +39,6 @@ def main(build, image):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) != 4:
+        raise SystemExit("usage: plot_ramp.py RAMP_RUN_FOLDER IMAGE RUN_NAME")
+    main(*sys.argv[1:4])

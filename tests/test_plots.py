@@ -110,4 +110,5 @@ def test_source_names_extracted_and_schematic_cells(tmp_path):
         (tmp_path / "netlists" / name).write_text("*\n")
     kinds = plots.source(tmp_path)
     assert kinds == {"dac_core": "extracted", "opamp": "schematic", "thermo_decoder": "schematic"}
-    assert plots.blocks_label(kinds) == "extracted core, opamp and thermo_decoder schematic"
+    assert plots.blocks_label(kinds) == "extracted core, other blocks schematic"
+    assert plots.blocks_label({"dac_core": "extracted", "opamp": "schematic"}) == "extracted core, opamp schematic"
