@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-Each finding of the plan's design review, and each case of the second review, is kept here with the case that fails, its severity, what the design does about it and the test or run that covers it. Figures name the command that made them. ``signoff sim signoff/dac.toml BENCH --corner C`` is written as ``sim BENCH C``, and every such run up to the second review is on the schematic, before the ladder core was drawn. The CI run of commit 4c10bb6 gives the same rows on the extracted core, and the README's results table holds its figures.
+Each finding of the plan's design review, and each case of the second review, is kept here with the case that fails, its severity, what the design does about it and the test or run that covers it. Figures name the command that made them. ``signoff sim signoff/dac.toml BENCH --corner C`` is written as ``sim BENCH C``, and every such run up to the second review is on the schematic, before the ladder core was drawn. The README's results table gives the same rows from the CI run that it names, on the extracted core.
 
 Serious findings
 ----------------
@@ -19,7 +19,7 @@ Serious findings
      - An op-amp offset meets a noise gain that changes with code, so 1 mV costs 0.195 LSB of INL at code 43 and 0.084 LSB of DNL at each 127 to 128 carry.
      - serious
      - PMOS input pair of 400/2.5 um (1000 um2 a device) with its n-well on the tail, giving 0.54 mV of offset sigma from the pair and about 0.6 mV with the loads. The trim and the model both carry the offset.
-     - ``tests/test_model.py::test_one_millivolt_of_offset_costs_known_inl_and_dnl`` (0.195 and 0.084 LSB on an ideal ladder). On transistors, ``sim ramp tt --at vcm_offset=3m`` (vcm 3 mV above vret) gives 0.498 LSB of INL at code 43 and 0.163 LSB of DNL at code 0 to 1, against 0.0165 LSB with vcm = vret. The ideal ladder gives 0.585 and 0.25 LSB for 3 mV. The series switch units of the low bits add to the resistance that the summing node sees through them, so the real noise gain is a little lower.
+     - ``tests/test_model.py::test_one_millivolt_of_offset_costs_known_inl_and_dnl`` (0.195 and 0.084 LSB on an ideal ladder). ``sim ramp tt --at vcm_offset=3m`` gives 0.498 LSB of INL at code 43 on transistors, against 0.0165 LSB with vcm = vret and 0.585 LSB on the ideal ladder.
    * - 2
      - A model that sums bit weights cannot show the offset's code-dependent gain, so linearity passes on a circuit that misses it.
      - serious
@@ -44,7 +44,7 @@ Serious findings
      - The feedback network's pole costs phase margin at code zero.
      - serious
      - Units of W = 1.41 um, and a 30 x 30 um MIM capacitor across Rf.
-     - Rows phase_margin_zero and phase_margin_full at every corner. The lowest was 73.3 degrees at code zero at ff_hot on the schematic (``sim stability ff_hot``), with 86.8 at ss_hot and 83.2 at ff_cold. On the extracted core the lowest is 68.5 degrees, at ff_hot, because the drawn wiring adds about 0.2 pF to the summing node (CI run of commit 4c10bb6). The stability bench also prints the network's own -3 dB point at code zero, 8.17 MHz at tt, and its phase at crossover, -14.9 degrees.
+     - Rows phase_margin_zero and phase_margin_full at every corner. The extracted wiring adds about 0.2 pF to the summing node, which takes the lowest margin at code zero from 73.3 degrees on the schematic to 68.5 degrees (ff_hot, CI run of commit 4c10bb6).
    * - 7
      - The return path was neither budgeted nor modelled; 10 Ohm on vret gives 0.19 LSB at code 43.
      - serious
@@ -58,8 +58,8 @@ Serious findings
    * - 9
      - The 1.8 V register logic cannot drive the 3.3 V decoder and trim pins.
      - serious
-     - Level shifters per code and trim pin on dvdd, with the register logic.
-     - Not built yet. On signoff/pending as level_shifter and dac_registers. The benches drive the pins at vdd.
+     - A level shifter per code and trim pin (circuits/level_shifter.spice, 38 in dac10) from dvdd to vdd, with the register logic on dvdd.
+     - Every bench drives the code and trim pins at dvdd through 1 kOhm with 5 ns edges, the decoder bench through shifters. The whole bench loads codes and a trim from the registers on the kit's cells at every corner (rows whole_code, whole_reset and whole_loads).
 
 Minor findings
 --------------
@@ -73,10 +73,10 @@ Minor findings
      - Covered by
    * - Plain complementary drivers leave both switches of a pair off during an edge.
      - Each pair is driven by a cross-coupled pair of gates, so the turning-on gate rises before the other falls (make before break).
-     - The transfer bench prints the lowest leg-foot voltage across 511 to 512. Over the five corners the lowest is 1.368 V, at ff_hot, against vret = 1.4 V (transfer bench in the CI run of commit 4c10bb6, extracted core).
+     - The transfer bench prints the lowest leg-foot voltage across 511 to 512, 1.344 V at ff_cold against vret = 1.4 V for a few nanoseconds (CI run of commit f775889). The transfer row holds at every corner.
    * - The transfer bench missed the carries 383/384, 639/640 and 895/896.
      - They are stepped with the other major carries.
-     - Row transfer at every corner, at most 0.063 LSB (ff_hot).
+     - Row transfer at every corner.
    * - An inductor between out and Rf would hide the load.
      - The DC loop closes through an inductor between the summing node and the inverting input.
      - benches/opamp_dc.sp.
@@ -99,7 +99,7 @@ Minor findings
 Held without change
 -------------------
 
-Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The whole CI run (``bash .ci/run`` on a clean clone of commit 4c10bb6, 8 cores) took 24 minutes, of which the spec group of dac.toml took 608 s and its two planted faults 703 s. The drawn core's own configuration took under 3 minutes.
+Supply current is 239 uA at tt against 500 uA (``sim supply tt``). The op-amp gain is at least 77.8 dB against 72 dB. The whole CI run took 24 minutes before the level shifters and the register logic (commit 4c10bb6, 8 cores) and 32 minutes with them (commit f775889), against the review's estimate that the shifters would roughly double it. The README gives the split.
 
 Second review
 -------------
@@ -141,10 +141,10 @@ These cases come from a reading of the landed netlists, decks and waveforms with
    * - 2
      - The trim and the model ignored vcm - vret, so vcm 1 mV above vret raised the model-to-transistor error to 0.164 LSB.
      - The trim takes the offset as the output at code 0 less vret. The model carries vcm and vret as separate pins, and ``--at vcm_offset`` now reaches the command benches, the model deck and the model extraction.
-     - ``tests/test_model.py`` (vcm 1 mV above or below vret with no op-amp offset gives the nominal codes, and known answers of the offset against vret). ``sim agreement tt --at vcm_offset=1m`` gives 0.0016 and 0.0017 LSB, and ``sim linearity tt --at vcm_offset=1m`` a trimmed INL of at most 0.342 LSB over 20 samples and 0.462 LSB over 60 (extracted, commit 2d11adc). The datasheet gives the tolerance on vcm - vret.
+     - ``tests/test_model.py`` (known answers of the offset against vret). With vcm 1 mV above vret, ``sim agreement tt`` gives 0.0017 LSB and ``sim linearity tt`` at most 0.462 LSB over 60 samples (extracted, commit 2d11adc).
    * - 3
      - The combined models give a res_high_po_1p41 unit only its area capacitance (26 fF), against 47 fF with the perimeter in the kit's own device model.
-     - The extraction gives the resistor body no capacitance either (the mid net of a leg, which joins only two unit ends, carries 3.9 fF to vss and 33 fF in all, nearly all of it to neighbouring wires). So the perimeter part is missing from every run, and it is recorded instead by ``make perimeter``, which adds 10.5 fF at each end of every unit to the extracted stability run at ff_hot.
+     - The extraction gives the resistor body no capacitance either, so the perimeter part is missing from every run. ``make perimeter`` adds 10.5 fF at each end of every unit to the extracted stability run at ff_hot.
      - ``make perimeter`` (commit ae5216a, extracted): the phase margin at code zero falls from 68.5 to 66.9 degrees and at full scale from 79.2 to 77.0 degrees, against 55.
    * - 4
      - The feedback capacitor's bottom plate (metal3) sat on the summing node.
@@ -168,12 +168,12 @@ Review of the plan's additions
      - ``tests/test_extract.py``, including ``test_every_branch_resolves_on_the_extracted_core`` on build/extracted/dac_core.spice. Linearity and agreement at every corner in CI (extracted).
    * - 2
      - The level shifter's hard case (dvdd 1.62 V against vdd 3.6 V at ss and -40 C) lies on no locked corner.
-     - A shifter bench that sets vdd to 3.6 V after the header at every corner.
-     - Not built yet. The level shifters and the register logic are on signoff/pending.
+     - A shifter bench that sets vdd to 3.6 V at every corner, loaded by a decoder input and the largest trim switch gate, which lowers dvdd in 10 mV steps until an edge fails.
+     - Row level_shifter_dvdd_min (at most 1.45 V) at every corner in CI. The bench sets vdd with ``alterparam`` inside its control section, because signoff's corner cards follow the deck, and prints the supply it used. Outside CI the kit's fs and sf corners at -40 C gave 1.24 V and 1.01 V (doc/notes/level-shifter-bench.md).
    * - 3
      - A binary-leg fault written as one dropped unit crashes the model extraction instead of moving its DNL.
      - The fault draws both units of bit 6 at half length (86.25 um) and keeps every name and net.
-     - ``[[fault]]`` tests/faults/binary_leg_half_length.patch, which must fail dnl_trimmed. A trial run of the fault gave 47.0 to 48.2 LSB of DNL in all 100 runs.
+     - ``[[fault]]`` tests/faults/binary_leg_half_length.patch, which must fail dnl_trimmed_60 (60 samples at tt). It gave 47.3 to 48.0 LSB of DNL in all 60 samples (CI run of commit f775889), and 47.0 to 48.3 LSB in all 100 runs of dnl_trimmed (commit 503781d).
    * - 4
      - Bus resistance was guarded by a hand count only, and a narrow metal1 bus would hide several ohms on vret.
      - The layout script computes the resistance of the sum and vret buses from their drawn widths and lengths, from the farthest switch to the port, and fails the build above 0.5 Ohm.
@@ -183,7 +183,7 @@ Review of the plan's additions
      - The deep n-well's ring and the isolated p-well's guard rings are strapped to vret on metal. The layout build fails on the generators' "must be at least" message.
      - ``tests/test_layout.py`` fails on any extracted net whose name ends in ``dw`` and on a missing extraction.
 
-The register-logic cases of this review (the power-up order, the whole circuit under its logic and its run time) belong to parts that are not built yet.
+The register-logic cases of this review are covered as follows. Power-up in either supply order is run by the level-shifter bench, which ramps each supply first in turn and finds no static path and an output that ends low (doc/notes/level-shifter-bench.md). The whole circuit under its logic is the whole bench, with rst_n low from t = 0. It simulates the flow's synthesised netlist of dac_registers on the kit's cells (84 cells) with the DAC and its 38 shifters on transistors, and it runs in less time a corner than the review's estimate of 6 to 9 minutes (the README gives the time). The reset test of the register logic in Icarus fails on any unknown output, and the planted fault tests/faults/register_reset.patch (leg 4's trim without its reset) must fail it.
 
 The layout fault of the plan, a unit wired into the neighbouring leg, is the ``[[fault]]`` tests/faults/layout_unit_wrong_leg.patch of signoff/dac_core.toml, which LVS must catch. The compensation slip is the ``[[fault]]`` tests/faults/compensation_slip.patch of signoff/dac.toml. It leaves out the nulling resistor, which gave a phase margin of 39.3 degrees at code zero at ff_hot on the schematic. Halving the Miller capacitor gave 51.0 degrees there, also below 55, but with less room. A slip that returned the Miller network to the mirror node made the loop oscillate while the phase-margin measurement still printed 342 degrees. The measurement now refuses a loop whose phase leads before the crossing (doc/notes/stability-rising-phase.md).
 

@@ -19,25 +19,25 @@ and writes every printed figure, the row table and each value, failures included
 
 ## Results
 
-From `make crossings` on commit 2d11adc, where the ladder core is its extracted layout and the op-amp and decoder are schematic. The whole run took about 90 s on two cores. Every row is met at every crossing.
+From `make crossings` on commit 18d7901, where the ladder core is its extracted layout, the op-amp, decoder and level shifters are schematic, and every code pin is driven at dvdd through its shifter. Every row is met at every crossing.
 
 | Row | Limit | ss_cold_3v6 | ff_hot_3v0 | ss_rc_low | ff_rc_high | Unit |
 |---|---|---|---|---|---|---|
 | opamp_gain | at least 72 | 93.60 | 76.83 | 85.52 | 89.05 | dB |
-| opamp_headroom | at least 0.1 | 0.215 | 0.372 | 0.386 | 0.229 | V |
+| opamp_headroom | at least 0.1 | 0.215 | 0.372 | 0.386 | 0.230 | V |
 | phase_margin_zero | at least 55 | 93.7 | 68.3 | 72.5 | 88.8 | deg |
 | phase_margin_full | at least 55 | 98.2 | 78.5 | 79.9 | 95.1 | deg |
-| settling | at most 2 | 0.509 | 0.340 | 0.332 | 0.539 | us |
-| decoder_crossing | at least 2.4 | 3.271 | 2.821 | 3.058 | 3.049 | V |
-| decoder_delay | reported only | 3.42 | 5.39 | 4.57 | 3.92 | ns |
-| decoder_idle_current | reported only | 2.7e-07 | 0.013 | 1.6e-05 | 0.00014 | uA |
+| settling | at most 2 | 0.510 | 0.340 | 0.332 | 0.540 | us |
+| decoder_crossing | at least 2.4 | 3.264 | 2.812 | 3.041 | 3.039 | V |
+| decoder_delay | reported only | 4.74 | 6.10 | 5.62 | 4.49 | ns |
+| decoder_idle_current | reported only | 2.8e-07 | 0.013 | 1.6e-05 | 0.00014 | uA |
 | trim_range_up | at least 0.5 | 0.611 | 0.572 | 0.603 | 0.581 | % |
 | trim_range_down | at least 0.5 | 0.551 | 0.523 | 0.545 | 0.530 | % |
 | trim_step | at most 0.1 | 0.0965 | 0.0897 | 0.0951 | 0.0913 | % |
-| transfer | at most 0.5 | 0.0090 | 0.0593 | 0.0161 | 0.0168 | LSB |
+| transfer | at most 0.5 | 0.0083 | 0.0593 | 0.0168 | 0.0161 | LSB |
 | zero_scale | at least -5, at most 5 | -0.028 | -0.127 | -0.044 | -0.067 | mV |
-| full_scale | at least -5, at most 5 | -1.047 | -1.656 | -1.413 | -1.119 | mV |
+| full_scale | at least -5, at most 5 | -1.046 | -1.656 | -1.414 | -1.119 | mV |
 
-Fast devices at 125 C and 3.0 V give the lowest op-amp gain and phase margin of the crossings, 76.8 dB and 68.3 degrees at code zero. The phase margin is lower than on the schematic (73.1 degrees there) because the extracted wiring adds about 0.2 pF to the summing node, which at ff_hot pulls the feedback network's -3 dB point at code zero from 9.26 MHz to 6.38 MHz (stability bench). At the same crossing the leg feet dip to 1.364 V across the 511 to 512 step of the transfer bench, the lowest of the four. The trim step comes closest to its limit at ss_cold_3v6, 0.0965 % against 0.1 %. The op-amp's least saturation margin at the crossings is 0.215 V at ss_cold_3v6.
+Fast devices at 125 C and 3.0 V give the lowest op-amp gain and phase margin of the crossings, 76.8 dB and 68.3 degrees at code zero. The phase margin is lower than on the schematic core (73.1 degrees there) because the extracted wiring adds about 0.2 pF to the summing node, which at ff_hot pulls the feedback network's -3 dB point at code zero from 9.26 MHz to 6.38 MHz (stability bench). The trim step comes closest to its limit at ss_cold_3v6, 0.0965 % against 0.1 %. The decoder delay now runs from the dvdd pin and so includes the shifter. The level shifter's own hard case, slow devices at -40 C against vdd 3.6 V, is its bench at ss_cold, since that bench sets vdd to 3.6 V at every corner.
 
-An earlier run on commit 830586e, with the ladder core still schematic, met every row too.
+Two earlier runs met every row too, on commit 2d11adc with the pins driven at vdd and no shifters, and on commit 830586e with the ladder core still schematic.

@@ -2,61 +2,133 @@
 
 kadran-ladder is a 10-bit voltage-output DAC for image-sensor column readout in SKY130. A segmented, inverted R-2R ladder of res_high_po (R = 40 kOhm) steers a constant 100 uA drawn from vref into the summing node of a two-stage Miller op-amp or away to vret. Code[9:7] drives seven thermometer legs through a static 3-to-7 decoder, and code[6:0] drives a 7-bit binary segment. The feedback resistor is eight copies of a thermometer leg, so the output is vcm + 1 V x code / 1024.
 
-Each thermometer leg has a 4-bit trim at its reference end. The trim codes are found once by the trim search in dac/trim.py at 27 C and 3.3 V, from the outputs of the zero code, each binary bit and each thermometer code, and then held on static pins.
+Each thermometer leg has a 4-bit trim at its reference end. The trim codes are found once by the trim search in dac/trim.py at 27 C, 3.3 V and dvdd 1.8 V, from the outputs of the zero code, each binary bit and each thermometer code, and then written into the register logic.
+
+The code and the seven trims are held by dac_registers, a small block of sky130hd cells on the 1.8 V core supply dvdd. Each of its 38 outputs reaches the analog macro through its own level shifter from dvdd to vdd.
 
 ## Ports
 
+The analog macro dac10:
+
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| vdd | supply | 3.0 to 3.6 V | analog and decoder supply |
+| vdd | supply | 3.0 to 3.6 V | analog, decoder and level-shifter supply |
+| dvdd | supply | 1.62 to 1.98 V | input side of the level shifters |
 | vss | ground | 0 V | ground and substrate |
 | vref | input | 0.4 V | top of the ladder, sinks 100 uA |
 | vcm | input | 1.4 V | op-amp non-inverting input, no DC current |
 | vret | input | 1.4 V | return of the steered-away current, and the switches' isolated p-well and deep n-well |
 | ibias | input | 10 uA | bias current into a diode-connected NMOS |
-| code[9:0] | input | 3.3 V CMOS, static | code[9:7] to the decoder, code[6:0] to the binary legs |
-| trim1[3:0] to trim7[3:0] | input | 3.3 V CMOS, static | trim of each thermometer leg, nominal code 7 |
+| code[9:0] | input | dvdd CMOS, static | through level shifters, code[9:7] to the decoder, code[6:0] to the binary legs |
+| trim1[3:0] to trim7[3:0] | input | dvdd CMOS, static | through level shifters, trim of each thermometer leg, nominal code 7 |
 | out | output | 1.400 to 2.399 V | buffered output for 10 pF |
 
-The code and trim pins take vdd levels until the dvdd level shifters are added.
+The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | input | register clock, rising edge |
+| rst_n | input | asynchronous reset, asserted low |
+| code_in[9:0], code_load | input | next code and its load enable |
+| trim_in[3:0], trim_select[2:0], trim_load | input | next trim, its leg (1 to 7), and its load enable |
+| code[9:0], trim1[3:0] to trim7[3:0] | output | to the code and trim pins of dac10 |
+
+## Operation
+
+While rst_n is low the code is 0 and every trim is 7, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states and the output sits anywhere between about 1.4 and 2.4 V until then. On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg, and code and trim can be written on the same edge.
+
+The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 84 cells: 17 flops with reset, 21 with set for the trim bits at 1, 38 multiplexers, 7 decode gates and a buffer. Routed, with its port buffers and taps, it is 213 cells with 2380 um2 of cell area on a die of 3977 um2 (logic_flow bench, CI run of commit f775889).
+
+A shifter is eight MOS: an input inverter on dvdd, a cross-coupled g5v0d10v5 stage and an output inverter on vdd. It draws no static current in either state or during power-up in either supply order.
 
 ## Characteristics
 
 The DAC is specified over five corners of process, supply and temperature, with the poly resistors and MIM capacitors moved with the devices.
 
-| Corner | Devices | vdd | Temperature | Resistors and capacitors |
-|---|---|---|---|---|
-| tt | typical | 3.3 V | 27 C | typical |
-| ss_cold | slow | 3.0 V | -40 C | high |
-| ss_hot | slow | 3.0 V | 125 C | high |
-| ff_cold | fast | 3.6 V | -40 C | low |
-| ff_hot | fast | 3.6 V | 125 C | low |
+| Corner | Devices | vdd | dvdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.8 V | 27 C | typical |
+| ss_cold | slow | 3.0 V | 1.62 V | -40 C | high |
+| ss_hot | slow | 3.0 V | 1.62 V | 125 C | high |
+| ff_cold | fast | 3.6 V | 1.98 V | -40 C | low |
+| ff_hot | fast | 3.6 V | 1.98 V | 125 C | low |
 
-The worst, least and greatest figure of every row over these corners and the mismatch samples is in the results table of the README, which names its run. There the ladder core is its extracted layout and the op-amp and decoder are schematic. Linearity is taken on the network model after the trim, with the model's parameters extracted from the transistor circuit at the same corner and sample. doc/crossings.md adds the crossings that the locked corners leave out (slow devices at 3.6 V, fast devices at 3.0 V, and passives moved against the devices), at which every row is met too.
+The table gives each characteristic with its limit, which holds at every corner unless the condition says otherwise, and its typical value at tt. Limits marked S are the specification's, and those marked P are our own. The worst value over the corners and mismatch samples, with where it occurs, is in the README's results table, which is also the only place for a figure judged at tt alone. In both, the ladder core is its extracted layout and the op-amp, decoder and level shifters are schematic. Linearity is taken on the network model after the trim, with the model's parameters extracted from the transistor circuit at the same corner and sample. The typical values come from the same CI run as the README's table.
 
-Two figures that the table does not carry:
+| Characteristic | Condition | Limit | Typical at tt |
+|---|---|---|---|
+| Resolution | | 10 bits (S) | |
+| INL after trim | model, 20 mismatch samples a corner | at most 1 LSB (S), goal 0.5 LSB (S) | 0.15 LSB (median of 20) |
+| DNL after trim | model, 20 mismatch samples a corner | at most 0.5 LSB (S) | 0.08 LSB (median of 20) |
+| INL with every trim at 7 | model, 20 mismatch samples a corner | reported (S) | 0.30 LSB (median of 20) |
+| INL and DNL after trim, 60 samples | model, tt | at most 1 and 0.5 LSB (P) | 0.14 and 0.08 LSB (median of 60) |
+| Model against transistors | INL over all codes, 2 samples | at most 0.25 LSB (S) | tt only |
+| Pin-driven model against transistors | transfer codes, pins at dvdd | at most 0.25 LSB (P) | tt only |
+| Endpoint error at the major carries | whole DAC through its decoder | at most 0.5 LSB (S) | 0.017 LSB |
+| INL over all 1024 codes on transistors | every trim at 7 | at most 0.5 LSB (S) | tt only |
+| Output at code 0 less vcm | | -5 to 5 mV (P) | -0.056 mV |
+| Output at code 1023 less vcm + 1023/1024 V | | -5 to 5 mV (P) | -1.24 mV |
+| Settling, code 0 to 512, within 0.5 LSB | 10 pF | at most 2 us (S) | 0.435 us |
+| Op-amp DC gain | ladder and Rf as load, code 1023 | at least 72 dB (S) | 87.9 dB |
+| Loop phase margin | 10 pF, code 0 / code 1023 | at least 55 degrees (S) | 80.6 / 88.2 degrees |
+| Op-amp saturation margin | tail, pair and cascodes, code 0 | at least 0.1 V (P) | 0.32 V |
+| vdd current | code 1023, vref excluded | at most 500 uA (S) | tt only |
+| Trim range of a leg | code 0 above and code 15 below code 7 | at least 0.5 % (P) | 0.59 % and 0.54 % |
+| Trim step | adjacent codes | at most 0.1 % (P) | 0.093 % |
+| Crossing of a switch pair's gate signals | every leg and bit, both ways | at least 2.4 V (P) | 3.02 V |
+| Lowest dvdd at which a shifter flips | vdd 3.6 V at every corner | at most 1.45 V (P) | 1.04 V |
+| Shifter delay, rising / falling | corner's dvdd, vdd 3.6 V | reported (P) | 1.14 / 0.91 ns |
+| Whole circuit, output against its static value | registers load 0, 1023, 512, 0 and a trim | at most 0.5 LSB (P) | 0.0005 LSB |
+| Whole circuit, wrong register or shifter outputs | after reset and after each load | none (P) | none |
+| Register logic, testbench failures and unknown outputs after reset | Icarus | none (S) | none |
+| Register logic, setup and hold slack | routed, slow and fast libraries, 5 % derate | at least 0 (S) | no tt corner |
+| Register logic, routing violations | detailed routing | none (S) | none |
+
+The shifter's hard case is slow NMOS against fast PMOS at -40 C. The kit's fs corner there, outside CI, gave 1.24 V for the lowest dvdd (doc/notes/level-shifter-bench.md), which leaves about 0.2 V below the 1.45 V limit for mismatch.
+
+doc/crossings.md adds the crossings that the locked corners leave out (slow devices at 3.6 V, fast devices at 3.0 V, and passives moved against the devices), at which every row is met too.
+
+Two figures that the tables do not carry:
 
 | Parameter | Condition | Value | Run |
 |---|---|---|---|
 | Phase margin with the resistor perimeter capacitance | ff_hot, code 0 / code 1023, extracted core plus 21 fF a unit | 66.9 / 77.0 degrees | `make perimeter`, commit ae5216a |
 | Trimmed INL with vcm 1 mV above vret | tt, 60 samples, model on the extracted core | 0.462 LSB worst | `signoff sim signoff/dac.toml linearity --corner tt --at vcm_offset=1m`, commit 2d11adc |
 
-The combined device models give a res_high_po unit only its area capacitance and the extraction gives the resistor body none, so the first row adds the perimeter part that the kit's own device model has.
+The combined device models give a res_high_po unit only its area capacitance and the extraction gives the resistor body none, so the first row adds the perimeter part that the kit's own device model has. Both runs predate the level shifters, which leave the loop and the ladder as they were.
+
+## Curves
+
+The curves are drawn by doc/plot_datasheet.py from the folder of a `signoff run` (`.venv/bin/python doc/plot_datasheet.py build/signoff/dac --run NAME`), and each title names its run and says whether it shows the model, the extracted core or a schematic.
+
+![INL and DNL against code](inl_dnl.png)
+
+INL and DNL against code on the model, after the trim and with every trim at 7, for the sample whose trimmed INL is the largest of the run. Before the trim the thermometer carries stand out, and after it what is left is mostly the op-amp offset meeting the code-dependent noise gain.
+
+![Settling at every corner](settling.png)
+
+The output stepping from code 0 to 512 into 10 pF at each corner, and below it the error in LSB against the final value. The slew takes most of the time, and the slow, hot corner is the last to enter the 0.5 LSB band.
+
+![Loop gain and phase](loop.png)
+
+Loop gain at code 0 (feedback factor 1) and code 1023 (about 0.5) at each corner, from the stability bench's double-injection probe.
+
+![Leg resistance against trim code](trim_leg.png)
+
+Thermometer leg 1 against its trim code at each corner. The trim moves the leg by 0.07 to 0.09 % a step, nearly the same at every corner, while the absolute value follows the poly corner.
+
+![Transfer curve and INL at tt](ramp_tt.png)
+
+The ramp bench sweeps all 1024 codes of the whole DAC on transistors at tt with every trim at code 7 (`make`, which runs `signoff sim signoff/dac.toml ramp --corner tt`). The few-microvolt scatter from code to code is the simulator's tolerance (reltol = 1e-6 of about 2 V).
 
 ## Layout
 
 ![dac_core layout](dac_core_layout.png)
 
-The ladder core (layout/dac_core.tcl, drawn by `make`) measures 318.5 x 554.5 um. Its 53 resistor units of 40 kOhm sit in one row with a dummy at each end. Each leg's two units, each feedback copy's two units and each binary bit's two units sit symmetrically about the row's centre, so a linear gradient in either axis cancels within a leg, and the seven single units of the binary segment take the middle places. The trim sections and trim legs sit above the row, in the same order as their legs. The switches sit below in one isolated p-well inside one deep n-well, both strapped to vret. The sum and vret buses run on metal3 and measure 0.352 and 0.350 Ohm from the farthest switch to the port (printed by the layout build). The op-amp and the decoder are not drawn.
-
-## Transfer curve
-
-![Transfer curve and INL at tt](ramp_tt.png)
-
-The ramp bench sweeps all 1024 codes of the whole DAC on transistors at tt with every trim at code 7 (`make`, which runs `signoff sim signoff/dac.toml ramp --corner tt`, on the extracted core with the op-amp and decoder schematic). The INL stays within 0.02 LSB. The few-microvolt scatter from code to code is the simulator's tolerance (reltol = 1e-6 of about 2 V).
+The ladder core (layout/dac_core.tcl, drawn by `make`) measures 318.5 x 554.5 um. Its 53 resistor units of 40 kOhm sit in one row with a dummy at each end. Each leg's two units, each feedback copy's two units and each binary bit's two units sit symmetrically about the row's centre, so a linear gradient in either axis cancels within a leg, and the seven single units of the binary segment take the middle places. The trim sections and trim legs sit above the row, in the same order as their legs. The switches sit below in one isolated p-well inside one deep n-well, both strapped to vret. The sum and vret buses run on metal3 and measure 0.352 and 0.350 Ohm from the farthest switch to the port (printed by the layout build). The op-amp, the decoder and the level shifters are not drawn.
 
 ## Using the trim
 
-The trim search needs the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C and 3.3 V. It takes the offset as the output at code 0 less vret, removes the offset and return-pin terms with the ladder's output conductance, and picks the seven codes together. A code at either end of the range is reported, since it means that the leg is outside the trim's reach.
+The trim search needs the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C, 3.3 V and dvdd 1.8 V. It takes the offset as the output at code 0 less vret, removes the offset and return-pin terms with the ladder's output conductance, and picks the seven codes together. A code at either end of the range is reported, since it means that the leg is outside the trim's reach.
 
 vcm and vret are best taken from one 1.4 V source. At code 0 no current flows in Rf, so the ladder sees the summing node against vret, and any difference between vcm and vret acts as op-amp offset. The trim search removes it from the leg weights, but at the output it still meets the code-dependent noise gain and adds INL. Over 60 fixed-seed samples at tt on the model after trim, the worst INL is 0.348 LSB with vcm = vret, 0.744 LSB with vcm 3 mV above vret and 0.706 LSB with vcm 3 mV below, and the worst DNL of the three runs is 0.372 LSB, 3 mV below (`signoff sim signoff/dac.toml linearity --corner tt --samples 60`, and the same with `--at vcm_offset=-3m,3m`, on commit 830586e, schematic). So vcm - vret within +-3 mV keeps the INL inside its limit of 1 LSB. At the ideal ladder's 0.195 LSB per mV the limit would be reached near +4.3 mV and -4.5 mV, and by the same slope the stretch goal of 0.5 LSB allows only about 0.8 mV. With vcm 1 mV above vret the model agrees with the transistors within 0.0022 LSB (`signoff sim signoff/dac.toml agreement --corner tt --at vcm_offset=1m`, commit 6eabd84, schematic), and within 0.0017 LSB on the extracted core (the same command on commit 2d11adc).
