@@ -4,7 +4,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 
-.PHONY: all setup model netlists logic layout main test pytest signoff crossings perimeter clean
+.PHONY: all setup model generate logic layout main test pytest signoff crossings perimeter curves clean
 
 all: main
 
@@ -25,8 +25,8 @@ build/dac10_pins.osdi: model/dac10_pins.va model/dac10_network.vams
 	mkdir -p build
 	openvaf $< -o $@
 
-# generated netlists and decks, rebuilt from their scripts every time
-netlists: setup
+# rewrites the committed netlists and decks from their scripts; tests/test_benches.py fails while they differ
+generate: setup
 	$(PYTHON) circuits/dac_core.py
 	$(PYTHON) benches/make_decks.py
 
@@ -56,14 +56,14 @@ build/layout/dac_core.gds: layout/dac_core.tcl
 build/extracted/dac_core.spice: build/layout/dac_core.gds circuits/dac_core.py signoff/dac_core.toml
 	$(SIGNOFF) extract signoff/dac_core.toml dac_core
 
-main: setup model netlists logic layout
+main: setup model logic layout
 	$(SIGNOFF) sim signoff/dac.toml ramp --corner tt
-	$(PYTHON) doc/plot_ramp.py build/signoff/dac.sim.ramp/spec/ramp/tt doc/ramp_tt.png "make at tt"
+	$(PYTHON) doc/plot_ramp.py build/signoff/dac.sim.ramp/spec/ramp/tt build/ramp_tt.png "make at tt"
 
-pytest: setup model netlists logic layout build/extracted/dac_core.spice
+pytest: setup model logic layout build/extracted/dac_core.spice
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup model netlists logic layout
+signoff: setup model logic layout
 	$(SIGNOFF) run signoff/dac.toml
 	$(SIGNOFF) run signoff/dac_core.toml
 
@@ -73,7 +73,7 @@ test: pytest signoff
 CROSSING_BENCHES := opamp_dc stability settling decoder trim_leg transfer
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_rc_low,ff_rc_high
 
-crossings: setup model netlists
+crossings: setup model logic layout
 	mkdir -p build/crossings
 	status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
@@ -84,9 +84,23 @@ crossings: setup model netlists
 	cat build/crossings/crossings.md; exit $$status
 
 # stability at ff_hot with the res_high_po perimeter capacitance that neither model nor extraction carries
-perimeter: setup model netlists layout
+perimeter: setup model layout
 	$(SIGNOFF) sim signoff/dac.toml stability --corner ff_hot --out build/perimeter
 	$(PYTHON) benches/perimeter.py build/perimeter ff_hot
+
+# the committed curves, redrawn from one signoff run of each configuration, named in their titles:
+# make curves RUN_NAME="CI run of commit abc1234"
+RUN ?= build/signoff/dac
+CORE_RUN ?= build/signoff/dac_core
+PYTHON_LAYOUT ?= $(PYTHON_EXE)
+
+curves: setup layout
+	@test -n "$(RUN_NAME)" || { echo "set RUN_NAME to the name of the run, for the titles"; exit 1; }
+	$(PYTHON) doc/plot_datasheet.py $(RUN) --run "$(RUN_NAME)"
+	$(PYTHON) doc/plot_ramp.py $(RUN)/spec/ramp/tt doc/ramp_tt.png "$(RUN_NAME)"
+	$(PYTHON_LAYOUT) doc/plot_layout.py draw build/layout/dac_core.gds build/layout/dac_core.png
+	$(PYTHON) doc/plot_layout.py title build/layout/dac_core.png doc/dac_core_layout.png \
+		"dac_core, drawn by layout/dac_core.tcl, $(RUN_NAME)"
 
 clean:
 	rm -rf build spec

@@ -7,7 +7,8 @@ vsupply vdd 0 {vdd}
 vdigital digital 0 {dvdd}
 rdigital digital dvdd 1
 vreference reference 0 0.4
-rreference reference vref 10
+.param reference_resistance = 10
+rreference reference vref {reference_resistance}
 * vcm_offset lifts vcm above vret, which acts on the ladder as an op-amp offset does
 .param vcm_offset = 0
 vcommon common 0 {1.4 + vcm_offset}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Types out the testbench decks whose pin lists are regular: opamp_dc.sp, settling.sp and transfer.sp."""
 
+import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -103,10 +104,10 @@ def transfer():
     return lines
 
 
-def main():
+def main(folder=HERE):
     for name, build in (("opamp_dc", opamp_dc), ("settling", settling), ("transfer", transfer)):
-        (HERE / f"{name}.sp").write_text("\n".join(build()) + "\n")
+        (Path(folder) / f"{name}.sp").write_text("\n".join(build()) + "\n")
 
 
 if __name__ == "__main__":
-    main()
+    main(*sys.argv[1:2])

@@ -113,13 +113,17 @@ let nominal = resistance[7]
 let trim_up_pct = 100 * (resistance[0] - nominal) / nominal
 let trim_down_pct = 100 * (nominal - resistance[15]) / nominal
 let steps = 100 * (resistance[0,14] - resistance[1,15]) / nominal
-let trim_step_max_pct = vecmax(steps)
+let trim_step_max_pct = vecmax(abs(steps))
 let trim_step_min_pct = vecmin(steps)
+* a rising code must lower the resistance, so a step at or below zero is a bit wired the wrong way or dead
+let wrong = steps le 0
+let trim_wrong_steps = mean(wrong) * length(wrong)
 print resistance
 echo "trim_up_pct = $&trim_up_pct"
 echo "trim_down_pct = $&trim_down_pct"
 echo "trim_step_max_pct = $&trim_step_max_pct"
 echo "trim_step_min_pct = $&trim_step_min_pct"
+echo "trim_wrong_steps = $&trim_wrong_steps"
 .endc
 
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes dac_core.spice, the ladder, trim and feedback network of the DAC."""
 
+import sys
 from pathlib import Path
 
 LEGS = 7
@@ -194,4 +195,6 @@ def netlist():
 
 
 if __name__ == "__main__":
-    Path(__file__).with_name("dac_core.spice").write_text(netlist())
+    # an optional folder, so that a test can generate apart from the committed netlist
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).parent
+    (folder / "dac_core.spice").write_text(netlist())

@@ -1,4 +1,5 @@
 import importlib.util
+import subprocess
 import sys
 from pathlib import Path
 
@@ -213,13 +214,26 @@ def test_stability_post_fails_when_the_runs_disagree(tmp_path):
 
 # generated files
 
-def test_generated_netlists_are_current():
-    sys.path.insert(0, str(ROOT / "benches"))
-    decks = load("benches/make_decks.py")
-    for name, build in (("opamp_dc", decks.opamp_dc), ("settling", decks.settling), ("transfer", decks.transfer)):
-        assert (ROOT / "benches" / f"{name}.sp").read_text() == "\n".join(build()) + "\n", name
-    core = load("circuits/dac_core.py")
-    assert (ROOT / "circuits" / "dac_core.spice").read_text() == core.netlist()
+GENERATED = {"benches/make_decks.py": ["opamp_dc.sp", "settling.sp", "transfer.sp"], "circuits/dac_core.py": ["dac_core.spice"]}
+
+
+def test_generated_netlists_are_current(tmp_path):
+    """Each generator writes into a folder of its own, and its output must equal the committed file."""
+    for script, names in GENERATED.items():
+        folder = tmp_path / Path(script).stem
+        folder.mkdir()
+        subprocess.run([sys.executable, str(ROOT / script), str(folder)], check=True, cwd=tmp_path)
+        for name in names:
+            committed = ROOT / Path(script).parent / name
+            assert (folder / name).read_text() == committed.read_text(), f"{committed} differs from {script}'s output"
+
+
+def test_generated_netlist_check_sees_a_stale_file(tmp_path):
+    folder = tmp_path / "decks"
+    folder.mkdir()
+    subprocess.run([sys.executable, str(ROOT / "benches/make_decks.py"), str(folder)], check=True, cwd=tmp_path)
+    stale = (ROOT / "benches" / "settling.sp").read_text().replace(".tran 1n", ".tran 2n")
+    assert (folder / "settling.sp").read_text() != stale
 
 
 def test_transistor_decks_set_the_return_resistance():
