@@ -4,6 +4,8 @@
 
 The trim section as first sized (a 3.2 kOhm section beside trim legs of 126, 63, 31.5 and 15.75 kOhm) reached only 0.47 % below code 7, against the required 0.5 % either side. The figure comes from `benches/trim_leg.sp` at tt with those lengths, and ss_hot and ff_hot gave 0.47 % and 0.46 %. The range above code 7 (0.56 %) and the largest step (0.091 %) were within their limits.
 
+The runs were `signoff sim signoff/dac.toml trim_leg --corner tt` and the same at ss_hot and ff_hot, on the first-cut core before commit df0531f, which carries the resized section.
+
 ## Cause
 
 The section was sized against an 80 kOhm leg. With the section and the switch the leg is about 83.2 kOhm, so every percentage shrinks by 4 %. The trim switches add about 2 % to each trim leg and weaken the trim a little more.

@@ -4,6 +4,8 @@
 
 dac/extract.py read each branch current by the schematic's device name, for example `@r.xdut.xloop.xcore.xrt1_u1.x0.rbody[i]`. An extracted dac_core is flat, keeps only labelled nets and numbers its devices X0, X1 in Magic's order, so none of these names exists there. A resistor's two ends also come in whatever order the layout has, which flips the sign of its current. The linearity and agreement benches would stop at every corner once dac.toml simulates the core's layout.
 
+The failure was seen on the working tree before commit 8175d0d, which carries the fix. The scratch configuration was not kept.
+
 ## Cause
 
 The extraction named devices where the layout only guarantees nets. On a drawn slice of three res_high_po_1p41 units (`signoff extract` on a scratch configuration) Magic wrote the unit that runs from the middle net to the labelled end b as `X1 b mid vss sky130_fd_pr__res_high_po_1p41 l=10`, the reverse of the schematic's `xr2 mid b`. The dummy, drawn first on the left, came out last as `X2 vss vss vss ...` and the wire capacitances as `Cw0`, `Cw1` and so on.

@@ -4,6 +4,8 @@
 
 The model extraction fitted the op-amp as out = gain (vcm + vos - sum) - rout i_load from the operating points at codes 0, 512 and 1023, as three equations in three unknowns. On the whole DAC at tt it returned a negative gain, and the linearity bench stopped with "the op-amp's fitted gain is ..., not positive".
 
+The run was `signoff sim signoff/dac.toml linearity --corner tt` before commit 0891901, which carries the least-squares fit.
+
 ## Cause
 
 The load current into the ladder and feedback resistor rises with the code almost exactly as the output does, so the columns for gain and for rout are nearly parallel. A few microvolts of solver noise in sum - vcm then move the solution anywhere, sign included.

@@ -1,6 +1,6 @@
 # Level shifter bench: supply override and control-language comparisons
 
-Two faults of the first draft of benches/level_shifter.sp made it report a dvdd that the shifter does not reach.
+Two faults of the first draft of benches/level_shifter.sp made it report a dvdd that the shifter does not reach. Both showed in `signoff sim signoff/dac.toml level_shifter --corner ss_cold` on the draft, before commit f583920, which carries the fixes.
 
 The first draft set `.param vdd=3.6` in the deck. signoff writes the corner's `.param vdd` and `.param dvdd` cards after the deck's own lines as well as before them, and the last card counts, so the shifter ran at the corner's vdd. The bench now sets vdd with `alterparam vdd = 3.6` and `reset` in its control section, and prints `vdd_used_v` as the mean of the supply node over the first run.
 

@@ -4,6 +4,8 @@
 
 We ran rtl/dac_registers.sv in ngspice's d_cosim through Icarus (ivlng) with rst_n held at 0 from t = 0 and the clock still. Every output stayed at 0 through the 20 ns run, so the trims showed 0000 in place of the nominal 0111. In the same deck with rst_n starting at 1 and falling at 5 ns, or with rst_n low from the start and one clock edge at 5 ns, the outputs took code 0 and trim 0111 right after that edge.
 
+The d_cosim deck was a scratch deck beside commit 89fbaf1 and was not kept.
+
 ## Cause
 
 The registers reset on the falling edge of rst_n, as synthesisable asynchronous resets do. An input that sits at 0 from the start gives Icarus no edge, so the reset branch never runs until a rising clock edge arrives while rst_n is low. The deck also shows Verilog's unknown register values as 0, so the missed reset looks like a valid code.

@@ -4,6 +4,8 @@
 
 With mirror loads of 16/8 um and an output NMOS (xdrive) of 100/1 um, the DC gain at full scale was 72.3 dB at ff_hot, just above the 72 dB limit. It was taken from the opamp_dc bench, whose load at the time was Rf and a resistor stand-in for the ladder, with a large inductor between the summing node and the inverting input.
 
+The run was `signoff sim signoff/dac.toml opamp_dc --corner ff_hot` on the first cut, before commit df0531f, which carries the resized loads.
+
 ## Cause
 
 The first-stage output sits at the gate voltage of xdrive, which is lowest at ff_hot (0.75 V with 74 uA in xdrive at full scale). xload_o then had 0.28 V above its vdsat of 0.46 V and sat close to its knee, with an output conductance of 0.83 uS instead of about 0.15 uS. That cut the first-stage gain to about 50 dB.

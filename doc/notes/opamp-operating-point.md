@@ -4,6 +4,8 @@
 
 The ramp bench (a DC sweep of all 1024 codes of the whole DAC at tt) ran for about 20 minutes. Its log showed "Starting dynamic gmin stepping" at every sweep point, about 0.6 s each. A sweep over one code that does not change the circuit (`dc vindex 0 0.3 0.1`) did the same, so the plain Newton solve failed even when it started from a converged solution.
 
+The run was `signoff sim signoff/dac.toml ramp --corner tt` before commit 0573f64, which carries the fix. The cut-down decks below were scratch decks and were not kept.
+
 ## Cause
 
 Found by cutting the circuit down, one block at a time, at tt in scratch decks:

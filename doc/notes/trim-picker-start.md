@@ -4,6 +4,8 @@
 
 The picker searches the seven leg codes together, taking single-leg and paired moves while the score (the worse of INL and twice DNL) falls. Started from code 7 on every leg, it could stop with a low leg left untrimmed.
 
+No record of the run that showed the stall was kept. The fix is in commit c4429f1, and the picker tests named below cover it.
+
 ## Cause
 
 With one leg low, moving the legs before it toward the low leg lowers the score first. Once they have moved, moving the low leg itself no longer lowers the score on its own, so the search stops in a local minimum.
