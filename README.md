@@ -84,11 +84,11 @@ The datasheet (doc/datasheet.md) gives the ports, the operation, the typical val
 ## Commands
 
 ```
-make          # set-up, build from source, and the main job: the ramp at tt and doc/ramp_tt.png
+make          # set-up, build from source, and the main job: the ramp at tt and build/ramp_tt.png
 make test     # Python tests, then signoff run on each configuration in signoff/
 ```
 
-`make` creates a local virtual environment (.venv) with the Python packages that the project imports (numpy, matplotlib for the plots, and pytest), compiles both Verilog-A views with OpenVAF, types out the generated netlists and decks, synthesises the register logic with the stock flow and types it out on the kit's cells, and draws the ladder core with Magic. More targets are run by hand, outside CI: `make crossings` (doc/crossings.md) and `make perimeter` (doc/datasheet.md). The datasheet's curves are drawn from a run's folder by `.venv/bin/python doc/plot_datasheet.py build/signoff/dac --run NAME`. CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
+`make` creates a local virtual environment (.venv) with the Python packages that the project imports (numpy, matplotlib for the plots, and pytest, at the versions pinned in requirements.txt), compiles both Verilog-A views with OpenVAF, synthesises the register logic with the stock flow and types it out on the kit's cells, and draws the ladder core with Magic. The generated netlist circuits/dac_core.spice and the regular decks are committed beside their scripts, and `make generate` rewrites them after a change to a script. The build never rewrites them, so tests/test_benches.py fails while a committed file differs from its script's output. More targets are run by hand, outside CI: `make crossings` (doc/crossings.md), `make perimeter` (doc/datasheet.md) and `make curves RUN_NAME="..."`, which redraws the committed curves and the layout plot from the run folders build/signoff/dac and build/signoff/dac_core, with the run's name in every title. `.venv/bin/python doc/results_table.py --run NAME` writes the results table above from the same folders. CI runs `bash .ci/run`, which installs what is missing and calls `make test`.
 
 The project needs ngspice, OpenVAF, Magic, Netgen, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, each with its reason.
 
