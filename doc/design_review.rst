@@ -187,4 +187,4 @@ The register-logic cases of this review are covered as follows. Power-up in eith
 
 The layout fault of the plan, a unit wired into the neighbouring leg, is the ``[[fault]]`` tests/faults/layout_unit_wrong_leg.patch of signoff/dac_core.toml, which LVS must catch. The compensation slip is the ``[[fault]]`` tests/faults/compensation_slip.patch of signoff/dac.toml. It leaves out the nulling resistor, which gave a phase margin of 39.3 degrees at code zero at ff_hot on the schematic. Halving the Miller capacitor gave 51.0 degrees there, also below 55, but with less room. A slip that returned the Miller network to the mirror node made the loop oscillate while the phase-margin measurement still printed 342 degrees. The measurement now refuses a loop whose phase leads before the crossing (doc/notes/stability-rising-phase.md).
 
-Before the corners were taken as closed, the shortest bench of each block ran once at the crossings that the locked corners leave out (slow devices at 3.6 V and -40 C, fast devices at 3.0 V and 125 C, and the passives moved against the devices). Every row is met there on the extracted core (``make crossings``, doc/crossings.md). The lowest figures are the op-amp gain, 76.8 dB, and the phase margin at code zero, 68.3 degrees, both with fast devices at 125 C and 3.0 V.
+Before the corners were taken as closed, the shortest bench of each block ran once at the crossings that the locked corners leave out (slow devices at 3.6 V and -40 C, fast devices at 3.0 V and 125 C, and the passives moved against the devices). The rows of the six benches that ran there (opamp_dc, stability, settling, decoder, trim_leg and transfer) are met on the extracted core (``make crossings``, doc/crossings.md). The other benches did not run at those corners. The lowest figures are the op-amp gain, 76.8 dB, and the phase margin at code zero, 68.3 degrees, both with fast devices at 125 C and 3.0 V.

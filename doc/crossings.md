@@ -19,7 +19,7 @@ and writes every printed figure, the row table and each value, failures included
 
 ## Results
 
-From `make crossings` on commit 18d7901, where the ladder core is its extracted layout, the op-amp, decoder and level shifters are schematic, and every code pin is driven at dvdd through its shifter. Every row is met at every crossing.
+From `make crossings` on commit 18d7901, where the ladder core is its extracted layout, the op-amp, decoder and level shifters are schematic, and every code pin is driven at dvdd through its shifter. Every row of those six benches is met at every crossing. No other bench ran at these corners.
 
 | Row | Limit | ss_cold_3v6 | ff_hot_3v0 | ss_rc_low | ff_rc_high | Unit |
 |---|---|---|---|---|---|---|

@@ -53,40 +53,41 @@ The DAC is specified over five corners of process, supply and temperature, with 
 | ff_cold | fast | 3.6 V | 1.98 V | -40 C | low |
 | ff_hot | fast | 3.6 V | 1.98 V | 125 C | low |
 
-The table gives each characteristic with its limit, which holds at every corner unless the condition says otherwise, and its typical value at tt. Limits marked S are the specification's, and those marked P are our own. The worst value over the corners and mismatch samples, with where it occurs, is in the README's results table, which is also the only place for a figure judged at tt alone. In both, the ladder core is its extracted layout and the op-amp, decoder and level shifters are schematic. Linearity is taken on the network model after the trim, with the model's parameters extracted from the transistor circuit at the same corner and sample. The typical values come from the same CI run as the README's table.
+The table gives each characteristic with its limit, which holds at every corner unless the condition says otherwise. Limits marked S are the specification's, and those marked P are our own. The README's results table gives the measured figures of the run that it names: the worst value over the corners and mismatch samples with where it occurs, and the value at tt (the median where the row has mismatch samples). There the ladder core is its extracted layout and the op-amp, decoder and level shifters are schematic. Linearity is taken on the network model after the trim, with the model's parameters extracted from the transistor circuit at the same corner and sample.
 
-| Characteristic | Condition | Limit | Typical at tt |
-|---|---|---|---|
-| Resolution | | 10 bits (S) | |
-| INL after trim | model, 20 mismatch samples a corner | at most 1 LSB (S), goal 0.5 LSB (S) | 0.15 LSB (median of 20) |
-| DNL after trim | model, 20 mismatch samples a corner | at most 0.5 LSB (S) | 0.08 LSB (median of 20) |
-| INL with every trim at 7 | model, 20 mismatch samples a corner | reported (S) | 0.30 LSB (median of 20) |
-| INL and DNL after trim, 60 samples | model, tt | at most 1 and 0.5 LSB (P) | 0.14 and 0.08 LSB (median of 60) |
-| Model against transistors | INL over all codes, 2 samples | at most 0.25 LSB (S) | tt only |
-| Pin-driven model against transistors | transfer codes, pins at dvdd | at most 0.25 LSB (P) | tt only |
-| Endpoint error at the major carries | whole DAC through its decoder | at most 0.5 LSB (S) | 0.017 LSB |
-| INL over all 1024 codes on transistors | every trim at 7 | at most 0.5 LSB (S) | tt only |
-| Output at code 0 less vcm | | -5 to 5 mV (P) | -0.056 mV |
-| Output at code 1023 less vcm + 1023/1024 V | | -5 to 5 mV (P) | -1.24 mV |
-| Settling, code 0 to 512, within 0.5 LSB | 10 pF | at most 2 us (S) | 0.435 us |
-| Op-amp DC gain | ladder and Rf as load, code 1023 | at least 72 dB (S) | 87.9 dB |
-| Loop phase margin | 10 pF, code 0 / code 1023 | at least 55 degrees (S) | 80.6 / 88.2 degrees |
-| Op-amp saturation margin | tail, pair and cascodes, code 0 | at least 0.1 V (P) | 0.32 V |
-| vdd current | code 1023, vref excluded | at most 500 uA (S) | tt only |
-| Trim range of a leg | code 0 above and code 15 below code 7 | at least 0.5 % (P) | 0.59 % and 0.54 % |
-| Trim step | adjacent codes | at most 0.1 % (P) | 0.093 % |
-| Crossing of a switch pair's gate signals | every leg and bit, both ways | at least 2.4 V (P) | 3.02 V |
-| Lowest dvdd at which a shifter flips | vdd 3.6 V at every corner | at most 1.45 V (P) | 1.04 V |
-| Shifter delay, rising / falling | corner's dvdd, vdd 3.6 V | reported (P) | 1.14 / 0.91 ns |
-| Whole circuit, output against its static value | registers load 0, 1023, 512, 0 and a trim | at most 0.5 LSB (P) | 0.0005 LSB |
-| Whole circuit, wrong register or shifter outputs | after reset and after each load | none (P) | none |
-| Register logic, testbench failures and unknown outputs after reset | Icarus | none (S) | none |
-| Register logic, setup and hold slack | routed, slow and fast libraries, 5 % derate | at least 0 (S) | no tt corner |
-| Register logic, routing violations | detailed routing | none (S) | none |
+| Characteristic | Condition | Limit |
+|---|---|---|
+| Resolution | | 10 bits (S) |
+| INL after trim | model, 20 mismatch samples a corner | at most 1 LSB (S), goal 0.5 LSB (S) |
+| DNL after trim | model, 20 mismatch samples a corner | at most 0.5 LSB (S) |
+| INL with every trim at 7 | model, 20 mismatch samples a corner | reported (S) |
+| INL and DNL after trim, 60 samples | model, tt | at most 1 and 0.5 LSB (P) |
+| Model against transistors | INL over all codes, 2 samples | at most 0.25 LSB (S) |
+| Pin-driven model against transistors | transfer codes, pins at dvdd | at most 0.25 LSB (P) |
+| Endpoint error at the major carries | whole DAC through its decoder | at most 0.5 LSB (S) |
+| INL over all 1024 codes on transistors | every trim at 7 | at most 0.5 LSB (S) |
+| Output at code 0 less vcm | | -5 to 5 mV (P) |
+| Output at code 1023 less vcm + 1023/1024 V | | -5 to 5 mV (P) |
+| Settling, code 0 to 512, within 0.5 LSB | 10 pF | at most 2 us (S) |
+| Op-amp DC gain | ladder and Rf as load, code 1023 | at least 72 dB (S) |
+| Loop phase margin | 10 pF, code 0 / code 1023 | at least 55 degrees (S) |
+| Op-amp saturation margin | tail, pair and cascodes, code 0 | at least 0.1 V (P) |
+| vdd current | code 1023, vref excluded | at most 500 uA (S) |
+| Trim range of a leg | code 0 above and code 15 below code 7 | at least 0.5 % (P) |
+| Trim step | adjacent codes, in magnitude | at most 0.1 % (P) |
+| Trim steps that fail to lower the leg | adjacent codes | none (P) |
+| Crossing of a switch pair's gate signals | every leg and bit, both ways | at least 2.4 V (P) |
+| Lowest dvdd at which a shifter flips | vdd 3.6 V at every corner | at most 1.45 V (P) |
+| Shifter delay, rising / falling | corner's dvdd, vdd 3.6 V | reported (P) |
+| Whole circuit, output against its static value | registers load 0, 1023, 512, 0 and a trim | at most 0.5 LSB (P) |
+| Whole circuit, wrong register or shifter outputs | after reset and after each load | none (P) |
+| Register logic, testbench failures and unknown outputs after reset | Icarus | none (S) |
+| Register logic, setup and hold slack | routed, slow libraries at 100 C and -40 C and the fast library, 5 % derate | at least 0 (S) |
+| Register logic, routing violations | detailed routing | none (S) |
 
 The shifter's hard case is slow NMOS against fast PMOS at -40 C. The kit's fs corner there, outside CI, gave 1.24 V for the lowest dvdd (doc/notes/level-shifter-bench.md), which leaves about 0.2 V below the 1.45 V limit for mismatch.
 
-doc/crossings.md adds the crossings that the locked corners leave out (slow devices at 3.6 V, fast devices at 3.0 V, and passives moved against the devices), at which every row is met too.
+doc/crossings.md adds the crossings that the locked corners leave out (slow devices at 3.6 V, fast devices at 3.0 V, and passives moved against the devices). Only the benches that it names ran there, and their rows are met.
 
 Two figures that the tables do not carry:
 
