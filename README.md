@@ -24,6 +24,19 @@ A 10-bit trimmed R-2R DAC for image-sensor column readout in SKY130 (sky130A). A
                                                          -> trim1..7 -> trim switches
 ```
 
+## Ports
+
+The analog macro dac10 takes its references from the bench or the chip as follows (doc/datasheet.md gives every pin and the tt runs behind these limits).
+
+| Pin | Level | Source impedance | Current |
+|---|---|---|---|
+| vdd | 3.0 to 3.6 V | | row supply_current below |
+| dvdd | 1.62 to 1.98 V | | leakage only when static |
+| vref | 0.4 V | at most 10 Ohm (about 1 LSB of gain error each 10 Ohm) | 100 uA, constant |
+| vcm | 1.4 V, within +-3 mV of vret | | none |
+| vret | 1.4 V | at most 1 Ohm with its wiring | 0 to 100 uA with the code |
+| ibias | 10 uA | | 10 uA |
+
 ## Results
 
 Every row of the specification and every row of our own, from `bash .ci/run` on a clean clone of commit f775889 with an empty HOME (build/signoff/dac/spec/table.md and build/signoff/dac_core/spec/table.md of that run). The run took 32 minutes on 8 cores, against the 30 minutes that CI aims at. Of that, the spec group of dac.toml took 1025 s, its three planted faults 783 s and the drawn core's configuration under 3 minutes. The linearity bench's 140 runs (20 samples at each corner and 60 at tt) are most of it, and the 38 level shifters made each transistor deck 40 to 50 % slower and the agreement sweep twice as slow (doc/notes/level-shifter-benches.md).

@@ -10,18 +10,20 @@ The code and the seven trims are held by dac_registers, a small block of sky130h
 
 The analog macro dac10:
 
-| Pin | Direction | Level | Function |
-|---|---|---|---|
-| vdd | supply | 3.0 to 3.6 V | analog, decoder and level-shifter supply |
-| dvdd | supply | 1.62 to 1.98 V | input side of the level shifters |
-| vss | ground | 0 V | ground and substrate |
-| vref | input | 0.4 V | top of the ladder, sinks 100 uA |
-| vcm | input | 1.4 V | op-amp non-inverting input, no DC current |
-| vret | input | 1.4 V | return of the steered-away current, and the switches' isolated p-well and deep n-well |
-| ibias | input | 10 uA | bias current into a diode-connected NMOS |
-| code[9:0] | input | dvdd CMOS, static | through level shifters, code[9:7] to the decoder, code[6:0] to the binary legs |
-| trim1[3:0] to trim7[3:0] | input | dvdd CMOS, static | through level shifters, trim of each thermometer leg, nominal code 7 |
-| out | output | 1.400 to 2.399 V | buffered output for 10 pF |
+| Pin | Direction | Level | Source impedance | Function |
+|---|---|---|---|---|
+| vdd | supply | 3.0 to 3.6 V | | analog, decoder and level-shifter supply |
+| dvdd | supply | 1.62 to 1.98 V | | input side of the level shifters |
+| vss | ground | 0 V | | ground and substrate |
+| vref | input | 0.4 V | at most 10 Ohm | top of the ladder, sinks a constant 100 uA |
+| vcm | input | 1.4 V, within +-3 mV of vret | | op-amp non-inverting input, no DC current |
+| vret | input | 1.4 V | at most 1 Ohm with its wiring | return of the steered-away current (0 to 100 uA with the code), and the switches' isolated p-well and deep n-well |
+| ibias | input | 10 uA | | bias current into a diode-connected NMOS |
+| code[9:0] | input | dvdd CMOS, static | | through level shifters, code[9:7] to the decoder, code[6:0] to the binary legs |
+| trim1[3:0] to trim7[3:0] | input | dvdd CMOS, static | | through level shifters, trim of each thermometer leg, nominal code 7 |
+| out | output | 1.400 to 2.399 V | | buffered output for 10 pF |
+
+The source limits come from runs at tt on the extracted core (commit 1dbc279). vref carries a constant 100 uA, so its source resistance is a gain error only: the full-scale error was -0.29, -1.24, -2.18 and -4.99 mV with 0, 10, 20 and 50 Ohm, about 1 LSB for every 10 Ohm (`signoff sim signoff/dac.toml transfer --corner tt --at reference_resistance=0.001,10,20,50`). vret carries 0 to 100 uA with the code, and its drop meets the ladder's code-dependent output conductance as an offset does. Over four mismatch samples the worst trimmed INL was 0.177, 0.188, 0.198 and 0.236 LSB with 0, 1, 2 and 5 Ohm (`signoff sim signoff/dac.toml linearity --corner tt --samples 4 --at return_resistance=0.001,1,2,5`), so we keep vret at 1 Ohm with its wiring, as the bench drives it. A difference between vcm and vret acts as op-amp offset. Over the same four samples the worst trimmed INL was 0.342 and 0.638 LSB with vcm 1 and 3 mV above vret, and 0.225 and 0.471 LSB with vcm 1 and 3 mV below, against 0.188 LSB with vcm = vret, and the worst DNL was 0.345 LSB, 3 mV above (`... linearity --corner tt --samples 4 --at vcm_offset=-3m,-1m,1m,3m`). So +-3 mV keeps INL within its limit of 1 LSB, and the stretch goal of 0.5 LSB needs about +-1 mV.
 
 The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
 
