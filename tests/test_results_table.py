@@ -39,13 +39,17 @@ def copy_run(tmp_path):
     return run
 
 
-def test_garbled_row_text_fails(tmp_path):
+def with_first_item(tmp_path, key, value):
     run = copy_run(tmp_path)
     report = json.loads((run / "report.json").read_text())
-    report["checks"]["spec"]["items"][0]["text"] = "met, about half a microsecond"
+    report["checks"]["spec"]["items"][0][key] = value
     (run / "report.json").write_text(json.dumps(report))
+    return run
+
+
+def test_garbled_row_text_fails(tmp_path):
     with pytest.raises(results_table.TableError):
-        lines(run)
+        lines(with_first_item(tmp_path, "text", "met, about half a microsecond"))
 
 
 def test_missing_report_or_values_fail(tmp_path):
@@ -58,12 +62,8 @@ def test_missing_report_or_values_fail(tmp_path):
 
 
 def test_a_row_that_the_configuration_lacks_fails(tmp_path):
-    run = copy_run(tmp_path)
-    report = json.loads((run / "report.json").read_text())
-    report["checks"]["spec"]["items"][0]["name"] = "settling_fast"
-    (run / "report.json").write_text(json.dumps(report))
     with pytest.raises(results_table.TableError):
-        lines(run)
+        lines(with_first_item(tmp_path, "name", "settling_fast"))
 
 
 def test_the_table_replaces_only_the_marked_part():
