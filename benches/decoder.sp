@@ -26,7 +26,7 @@ xshift_code0 vdd_shifters dvdd 0 code0 code0_high level_shifter
 
 xdut vdd 0 code9_high code8_high code7_high code6_high code5_high code4_high code3_high code2_high code1_high code0_high
 + sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7
-+ sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6
++ sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6 vgate
 + thermo_decoder
 
 * switch gate loads

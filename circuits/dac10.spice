@@ -13,14 +13,14 @@
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
 + trim7_0 trim7_1 trim7_2 trim7_3
 
-* decoder and skewed switch drivers
+* decoder and skewed switch drivers, with the filtered gate rail vgate
 xdecoder vdd vss code9_high code8_high code7_high code6_high code5_high code4_high code3_high code2_high code1_high code0_high
 + sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7
-+ sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6
++ sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6 vgate
 + thermo_decoder
 
 * ladder, trim legs and feedback resistor
-xcore vdd vss vref vret sum out
+xcore vgate vss vref vret sum out
 + sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7
 + sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6
 + trim1_0_high trim1_1_high trim1_2_high trim1_3_high trim2_0_high trim2_1_high trim2_2_high trim2_3_high

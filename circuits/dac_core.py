@@ -80,7 +80,7 @@ def switch(prefix, foot, gate, target, units):
 
 
 def ports():
-    names = ["vdd", "vss", "vref", "vret", "sum", "out"]
+    names = ["vgate", "vss", "vref", "vret", "sum", "out"]
     names += [f"sum_t{k}" for k in range(1, LEGS + 1)]
     names += [f"ret_t{k}" for k in range(1, LEGS + 1)]
     names += [f"sum_b{i}" for i in range(BITS)]
@@ -126,7 +126,7 @@ def binary_segment(nominal):
     lines = ["", "* binary segment head",
              "* Trim bits 0 to 2 are held on and bit 3 is left out, so the head matches",
              "* a thermometer leg at code 7, trim switches included."]
-    lines += trim_section("b", "vref", "b_top", [(b, "vdd") for b in nominal])
+    lines += trim_section("b", "vref", "b_top", [(b, "vgate") for b in nominal])
     lines += [unit("rb_head", "b_top", f"n{BITS - 1}")]
 
     for i in range(BITS - 1, -1, -1):
@@ -145,7 +145,7 @@ def binary_segment(nominal):
     lines += ["", "* termination, always on, sized as bit 0"]
     lines += [unit("rterm_u1", "n0", "term_mid"),
               unit("rterm_u2", "term_mid", "term_foot")]
-    lines += switch("mterm", "term_foot", "vdd", "vret", TERMINATION_SWITCH)
+    lines += switch("mterm", "term_foot", "vgate", "vret", TERMINATION_SWITCH)
     return lines
 
 
@@ -161,7 +161,7 @@ def feedback_copy(j, nominal):
     lines += trim_section(copy, "out", f"{copy}_top", [(b, None) for b in nominal])
     lines += [unit(f"r{copy}_u1", f"{copy}_top", f"{copy}_mid"),
               unit(f"r{copy}_u2", f"{copy}_mid", f"{copy}_foot")]
-    lines += switch(f"m{copy}", f"{copy}_foot", "vdd", "sum", LEG_SWITCH)
+    lines += switch(f"m{copy}", f"{copy}_foot", "vgate", "sum", LEG_SWITCH)
     return lines
 
 
@@ -177,6 +177,8 @@ def netlist():
         "* no body effect at 1.4 V. The trim switches sit near 0.4 V and must stay in the",
         "* substrate, because a well on vret would forward-bias their sources.",
         "* Unit switches are W/L = 0.5/0.5 rather than 1/1, which halves the summing-node load.",
+        "* Gates that are always on take the decoder's filtered rail vgate, not vdd, because a",
+        "* conducting switch couples its gate into the summing node.",
     ]
     for k in range(1, LEGS + 1):
         lines += thermometer_leg(k)

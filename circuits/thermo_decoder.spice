@@ -83,24 +83,33 @@ xnc z c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.5
 * Each output is a NAND whose second input is the other output, so an output
 * can only fall once its partner has risen past the NAND threshold. Strong
 * pull-ups and long series pull-downs then keep the crossing near vdd.
-.subckt thermo_decoder_driver on_n sum ret vdd vss
+.subckt thermo_decoder_driver on_n sum ret vdd vgate vss
 xinv_p on on_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_n on on_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xsum_pa sum on_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsum_pb sum ret vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsum_pa sum on_n vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsum_pb sum ret vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsum_na sum ret sum_x vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsum_nb sum_x on_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xret_pa ret on vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xret_pb ret sum vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xret_pa ret on vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xret_pb ret sum vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xret_na ret sum ret_x vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xret_nb ret_x on vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
 .subckt thermo_decoder vdd vss code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7
-+ sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6
++ sum_b0 sum_b1 sum_b2 sum_b3 sum_b4 sum_b5 sum_b6 ret_b0 ret_b1 ret_b2 ret_b3 ret_b4 ret_b5 ret_b6 vgate
+
+* gate rail
+* The drivers' high level and the core's always-on gates come from vdd through this RC, because
+* every switch that conducts couples its gate into the summing node. 132 kOhm into 20 pF puts
+* the corner near 60 kHz, 24 dB down at 1 MHz, and holds the droop to about 3 % of vdd when
+* every pair switches at once (about 1.6 pC at tt). The pull-ups' n-wells sit on the rail too,
+* since a drain junction to vdd would couple ripple into the gates.
+xgate_resistor vdd vgate vss sky130_fd_pr__res_high_po_0p35 l=131.7
+xgate_capacitor vgate vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * input buffers
 xin9 code9 code9_n vdd vss thermo_decoder_input
@@ -145,20 +154,20 @@ xdec_b1 c1 on_b1_n vdd vss thermo_decoder_inverter
 xdec_b0 c0 on_b0_n vdd vss thermo_decoder_inverter
 
 * thermometer drivers
-xdrv_t1 on_t1_n sum_t1 ret_t1 vdd vss thermo_decoder_driver
-xdrv_t2 on_t2_n sum_t2 ret_t2 vdd vss thermo_decoder_driver
-xdrv_t3 on_t3_n sum_t3 ret_t3 vdd vss thermo_decoder_driver
-xdrv_t4 on_t4_n sum_t4 ret_t4 vdd vss thermo_decoder_driver
-xdrv_t5 on_t5_n sum_t5 ret_t5 vdd vss thermo_decoder_driver
-xdrv_t6 on_t6_n sum_t6 ret_t6 vdd vss thermo_decoder_driver
-xdrv_t7 on_t7_n sum_t7 ret_t7 vdd vss thermo_decoder_driver
+xdrv_t1 on_t1_n sum_t1 ret_t1 vdd vgate vss thermo_decoder_driver
+xdrv_t2 on_t2_n sum_t2 ret_t2 vdd vgate vss thermo_decoder_driver
+xdrv_t3 on_t3_n sum_t3 ret_t3 vdd vgate vss thermo_decoder_driver
+xdrv_t4 on_t4_n sum_t4 ret_t4 vdd vgate vss thermo_decoder_driver
+xdrv_t5 on_t5_n sum_t5 ret_t5 vdd vgate vss thermo_decoder_driver
+xdrv_t6 on_t6_n sum_t6 ret_t6 vdd vgate vss thermo_decoder_driver
+xdrv_t7 on_t7_n sum_t7 ret_t7 vdd vgate vss thermo_decoder_driver
 
 * binary drivers
-xdrv_b6 on_b6_n sum_b6 ret_b6 vdd vss thermo_decoder_driver
-xdrv_b5 on_b5_n sum_b5 ret_b5 vdd vss thermo_decoder_driver
-xdrv_b4 on_b4_n sum_b4 ret_b4 vdd vss thermo_decoder_driver
-xdrv_b3 on_b3_n sum_b3 ret_b3 vdd vss thermo_decoder_driver
-xdrv_b2 on_b2_n sum_b2 ret_b2 vdd vss thermo_decoder_driver
-xdrv_b1 on_b1_n sum_b1 ret_b1 vdd vss thermo_decoder_driver
-xdrv_b0 on_b0_n sum_b0 ret_b0 vdd vss thermo_decoder_driver
+xdrv_b6 on_b6_n sum_b6 ret_b6 vdd vgate vss thermo_decoder_driver
+xdrv_b5 on_b5_n sum_b5 ret_b5 vdd vgate vss thermo_decoder_driver
+xdrv_b4 on_b4_n sum_b4 ret_b4 vdd vgate vss thermo_decoder_driver
+xdrv_b3 on_b3_n sum_b3 ret_b3 vdd vgate vss thermo_decoder_driver
+xdrv_b2 on_b2_n sum_b2 ret_b2 vdd vgate vss thermo_decoder_driver
+xdrv_b1 on_b1_n sum_b1 ret_b1 vdd vgate vss thermo_decoder_driver
+xdrv_b0 on_b0_n sum_b0 ret_b0 vdd vgate vss thermo_decoder_driver
 .ends

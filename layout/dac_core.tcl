@@ -245,7 +245,7 @@ set y_out_bar [expr {$y_vref_bar + $bar_width + 0.6}]
 set x 10.0
 set vref_x {}
 set out_x {}
-set vdd_trim_x {}
+set rail_trim_x {}
 foreach column $columns {
     lassign $column leg kind bits
     set top_net ${leg}_top
@@ -300,7 +300,7 @@ foreach column $columns {
             via1 $xg [expr {$y_trim_switch + 0.37}]
             vwire metal2 $xg [expr {$y_trim_switch + 0.37}] [expr {$y_trim_switch + 1.2}] 0.26
             via2 $xg [expr {$y_trim_switch + 1.2}]
-            lappend vdd_trim_x $xg
+            lappend rail_trim_x $xg
         } else {
             set gate_name($leg,$bit) [list $xg [expr {$y_trim_switch + 0.37}]]
         }
@@ -316,7 +316,7 @@ rect metal3 $vref_lo [expr {$y_trim_switch + 1.8}] $vref_hi [expr {$y_trim_switc
 set out_lo 3.0
 set out_hi [expr {[tcl::mathfunc::max {*}$out_x] + 0.5}]
 hwire metal3 $y_out_bar [expr {$out_lo + $bar_width / 2.0}] [expr {$out_hi - $bar_width / 2.0}] $bar_width
-set y_trim_vdd [expr {$y_trim_switch + 1.2}]
+set y_trim_rail [expr {$y_trim_switch + 1.2}]
 
 # Resistor array
 set units [expr {2 * $half + 1}]
@@ -388,8 +388,8 @@ set x_row 45.0
 set x 45.0
 set vret_drains {}
 set sum_drains {}
-set sum_gate_vdd {}
-set ret_gate_vdd {}
+set sum_gate_rail {}
+set ret_gate_rail {}
 foreach entry $pair_switches {
     lassign $entry leg sum_gate ret_gate nf mode
     set hw [switch_hw $nf]
@@ -414,14 +414,14 @@ set cx [expr {$x + $hw}]
 lassign [draw_switch xmterm $cx $y_ret_row 8 series -1] xg sx1 sx2 dx1 dx2
 drain_to_bus $y_ret_row -1 $dx1 $dx2
 lappend vret_drains $dx1 $dx2
-lappend ret_gate_vdd $xg
+lappend ret_gate_rail $xg
 lappend single_x [list term $cx $hw $sx1 $y_ret_row -1]
 set x_ret_end [expr {$cx + $hw}]
 via1 $x_ret_end [expr {$y_ret_row + 0.4}]
 vwire metal2 $x_ret_end [expr {$y_ret_row + 0.4}] [expr {$y_vret_bus + 0.6}] 0.26
 via2 $x_ret_end [expr {$y_vret_bus + 0.6}]
 
-# feedback switches in the sum row, gates on vdd, ring bridged under the termination
+# feedback switches in the sum row, gates on vgate, ring bridged under the termination
 hwire metal1 $y_sum_row $x_pairs_end [expr {$x_ret_end + 2 * $switch_gap}] 0.23
 set x [expr {$x_ret_end + 2 * $switch_gap}]
 for {set j 1} {$j <= 8} {incr j} {
@@ -430,7 +430,7 @@ for {set j 1} {$j <= 8} {incr j} {
     lassign [draw_switch xmf$j $cx $y_sum_row 16 parallel 1] xg sx1 sx2 dx1 dx2
     drain_to_bus $y_sum_row 1 $dx1 $dx2
     lappend sum_drains $dx1 $dx2
-    lappend sum_gate_vdd $xg
+    lappend sum_gate_rail $xg
     lappend single_x [list f$j $cx $hw $sx1 $y_sum_row 1]
     if {$j < 8} { hwire metal1 $y_sum_row [expr {$cx + $hw}] [expr {$cx + $hw + $switch_gap}] 0.23 }
     set x [expr {$x + 2 * $hw + $switch_gap}]
@@ -455,24 +455,26 @@ foreach entry $single_x {
     stub4 ${leg}_foot $sx1 [expr {$cy + $dir * 1.6}]
 }
 
-# vdd gates of the feedback switches and the termination
-foreach xg $sum_gate_vdd {
-    via1 $xg [expr {$y_sum_row - 0.37}]
-    vwire metal2 $xg [expr {$y_sum_row - 0.37}] [expr {$y_sum_row - 1.2}] 0.26
-    via2 $xg [expr {$y_sum_row - 1.2}]
+# vgate gates of the feedback switches and the termination
+# The feedback gates take their strap straight over the gate bar, which leaves the strip beside
+# the sum bus to the shield.
+set y_sum_rail [expr {$y_sum_row - 0.37}]
+foreach xg $sum_gate_rail {
+    via1 $xg $y_sum_rail
+    via2 $xg $y_sum_rail
 }
-foreach xg $ret_gate_vdd {
+foreach xg $ret_gate_rail {
     via1 $xg [expr {$y_ret_row + 0.37}]
     vwire metal2 $xg [expr {$y_ret_row + 0.37}] [expr {$y_ret_row + 1.2}] 0.26
     via2 $xg [expr {$y_ret_row + 1.2}]
 }
-set x_vdd [expr {max($trim_right, $x_sum_end) + 3.0}]
-hwire metal3 [expr {$y_sum_row - 1.2}] [tcl::mathfunc::min {*}$sum_gate_vdd] $x_vdd 0.3
-hwire metal3 [expr {$y_ret_row + 1.2}] [tcl::mathfunc::min {*}$ret_gate_vdd] $x_vdd 0.3
-hwire metal3 $y_trim_vdd [tcl::mathfunc::min {*}$vdd_trim_x] $x_vdd 0.3
-vwire metal4 $x_vdd [expr {$y_sum_row - 1.2}] $y_trim_vdd 0.6
-foreach y [list [expr {$y_sum_row - 1.2}] [expr {$y_ret_row + 1.2}] $y_trim_vdd] {
-    via3 $x_vdd $y
+set x_rail [expr {max($trim_right, $x_sum_end) + 3.0}]
+hwire metal3 $y_sum_rail [tcl::mathfunc::min {*}$sum_gate_rail] $x_rail 0.3
+hwire metal3 [expr {$y_ret_row + 1.2}] [tcl::mathfunc::min {*}$ret_gate_rail] $x_rail 0.3
+hwire metal3 $y_trim_rail [tcl::mathfunc::min {*}$rail_trim_x] $x_rail 0.3
+vwire metal4 $x_rail $y_sum_rail $y_trim_rail 0.6
+foreach y [list $y_sum_rail [expr {$y_ret_row + 1.2}] $y_trim_rail] {
+    via3 $x_rail $y
 }
 
 # buses
@@ -482,6 +484,14 @@ rect metal3 $sum_lo [expr {$y_sum_row - 1.8 - $sum_width}] $sum_hi [expr {$y_sum
 set vret_lo [expr {$x_row - 0.5}]
 set vret_hi [expr {$x_ret_end + 0.5}]
 rect metal3 $vret_lo $y_vret_bus $vret_hi [expr {$y_vret_bus + $vret_width}]
+
+# vret shield along the sum bus's edge toward the switch rows, tied to the vret bus on metal4
+set y_shield [expr {$y_sum_row - 1.13}]
+hwire metal3 $y_shield [expr {$sum_lo + 0.25}] [expr {$sum_hi - 0.25}] 0.5
+set x_shield_tie [expr {$x_row - 0.4}]
+vwire metal4 $x_shield_tie $y_shield [expr {$y_vret_bus + $vret_width / 2.0}] 0.6
+via3 $x_shield_tie $y_shield
+via3 $x_shield_tie [expr {$y_vret_bus + $vret_width / 2.0}]
 
 # deep n-well round both rows, its n-tap ring under the vret bus
 set dnw_x1 [expr {$x_row - 3.0}]
@@ -522,7 +532,7 @@ foreach net [array names track_lo] {
 # Ports, in the schematic's order
 set x_sum_port [expr {($x_row + $x_sum_end) / 2.0}]
 set x_vret_port [expr {($x_row + $x_ret_end) / 2.0}]
-pin vdd metal3 [expr {$x_vdd - 1.0}] [expr {$y_sum_row - 1.2}]
+pin vgate metal3 [expr {$x_rail - 1.0}] $y_sum_rail
 pin vss metal1 [expr {$x_centre - $array_hw}] $y_array_c
 pin vref metal3 [expr {($vref_lo + $vref_hi) / 2.0}] $y_vref_bar
 pin vret metal3 $x_vret_port [expr {$y_vret_bus + $vret_width / 2.0}]

@@ -123,6 +123,13 @@ def test_extracted_core_keeps_probed_names():
     assert [n for n in PROBED if n not in nets] == []
 
 
+def test_extracted_core_takes_its_always_on_gates_from_the_rail():
+    assert EXTRACTED.exists(), f"{EXTRACTED} is missing"
+    nets = net_names(EXTRACTED.read_text())
+    assert "vgate" in nets
+    assert "vdd" not in nets
+
+
 def test_bus_resistance_from_drawn_widths():
     assert MAGIC_LOG.exists(), f"{MAGIC_LOG} is missing: run make layout"
     figures = bus_figures(MAGIC_LOG.read_text())
