@@ -53,11 +53,21 @@ The rail_droop bench steps the code from 0 to 1023 and back and prints each step
 | ff_cold | 105.8 mV | 98.6 mV | 0.02 mV | -0.029 LSB |
 | ff_hot | 109.0 mV | 90.3 mV | 0.39 mV | -0.031 LSB |
 
-In the layout the vdd port of dac_core became vgate. The feedback switches' gate strap now runs over their gate bars, and a 0.5 um vret track on metal3 takes its old place beside the sum bus, 0.42 um from it (the wide-metal spacing), tied to the vret bus on metal4. The extracted core keeps 13.8 fF from sum to vgate, which is the feedback switches' gate bars against their own drain stripes, and that now sees the filtered rail.
+The rail also sags on average when the code changes often, by the drivers' mean current times 132 kOhm. A full-scale step every 2 us, as fast as the output settles, would hold it about 0.1 V low (1.6 pC / 2 us x 132 kOhm). The decoder bench steps its code every 200 ns, so its rail sags further, and the lowest crossing of a pair's gate signals dropped against main (`signoff sim signoff/dac.toml decoder --corner tt,ss_cold,ss_hot -j 2`, run on both):
+
+| Corner | Main | Gate rail |
+|---|---|---|
+| tt | 3.016 V | 2.900 V |
+| ss_cold | 2.779 V | 2.674 V |
+| ss_hot | 2.806 V | 2.641 V |
+
+The decoder_crossing row needs 2.4 V, so 0.24 V of margin is left at ss_hot.
+
+In the layout the vdd port of dac_core became vgate. The feedback switches' gate strap now runs over their gate bars, and a 0.5 um vret track on metal3 takes its old place beside the sum bus, 0.42 um from it (the wide-metal spacing), tied to the vret bus on metal4. The extracted core keeps 13.8 fF from sum to vgate, close to eight times the 1.33 fF that each pair switch shows between its own gate and sum, and that coupling now sees the filtered rail.
 
 ## Result
 
-Same command as above, with the gate rail and the shield:
+From `signoff sim signoff/dac.toml supply_rejection rail_droop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` with the gate rail and the shield:
 
 | Corner | Code 0 | Code 512 | Code 1023 |
 |---|---|---|---|
