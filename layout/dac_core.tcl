@@ -455,7 +455,7 @@ foreach entry $single_x {
     stub4 ${leg}_foot $sx1 [expr {$cy + $dir * 1.6}]
 }
 
-# vgate gates of the feedback switches and the termination
+# gate rail to the feedback switches and the termination
 # The feedback gates take their strap straight over the gate bar, which leaves the strip beside
 # the sum bus to the shield.
 set y_sum_rail [expr {$y_sum_row - 0.37}]
