@@ -15,6 +15,7 @@ xdut vdd dvdd 0 vref vcm vret ibias out
 * (shifters, decoder, drivers, op-amp) sees it. Rejection is -20 log10 |v(out) / v(vdd)|, and
 * 0.1 Hz stands for DC. The worst figure is taken over the sweep, which ends at 1 MHz.
 .control
+set wr_singlescale
 let worst_db = 1e9
 
 foreach code 0 512 1023
@@ -33,6 +34,7 @@ foreach code 0 512 1023
     end
     let index = index + 1
   end
+  wrdata supply_rejection_{$code}.txt rejection
   let dc = rejection[0]
   echo "dc_{$code}_db = $&dc"
   echo "worst_{$code}_db = $&worst"

@@ -188,3 +188,28 @@ The register-logic cases of this review are covered as follows. Power-up in eith
 The layout fault of the plan, a unit wired into the neighbouring leg, is the ``[[fault]]`` tests/faults/layout_unit_wrong_leg.patch of signoff/dac_core.toml, which LVS must catch. The compensation slip is the ``[[fault]]`` tests/faults/compensation_slip.patch of signoff/dac.toml. It leaves out the nulling resistor, which gave a phase margin of 39.3 degrees at code zero at ff_hot on the schematic. Halving the Miller capacitor gave 51.0 degrees there, also below 55, but with less room. A slip that returned the Miller network to the mirror node made the loop oscillate while the phase-margin measurement still printed 342 degrees. The measurement now refuses a loop whose phase leads before the crossing (doc/notes/stability-rising-phase.md).
 
 Before the corners were taken as closed, the shortest bench of each block ran once at the crossings that the locked corners leave out (slow devices at 3.6 V and -40 C, fast devices at 3.0 V and 125 C, and the passives moved against the devices). The rows of the six benches that ran there (opamp_dc, stability, settling, decoder, trim_leg and transfer) are met on the extracted core (``make crossings``, doc/crossings.md). The other benches did not run at those corners. The lowest figures are the op-amp gain, 76.8 dB, and the phase margin at code zero, 68.3 degrees, both with fast devices at 125 C and 3.0 V.
+
+Review of the signed-off main and held-out runs
+-----------------------------------------------
+
+These cases come from a reading of the signed-off circuits, layout, extracted netlist and benches, with single runs at one corner. The two cases of the review of the plan beyond the specification that the integration work answers are rows B2 and B4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 31 31
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - 6
+     - The port table gave no source impedance, while each 10 Ohm on vref moves full scale by about 1 LSB and 10 Ohm on vret had raised trimmed INL from 0.146 to 0.289 LSB.
+     - minor
+     - The fixture gives vref's source resistance a parameter, and the port tables of the README and the datasheet carry the limits: vref at most 10 Ohm, vret at most 1 Ohm with its wiring, vcm within +-3 mV of vret.
+     - Runs at tt on commit 1dbc279 (extracted core), in the datasheet under Ports: ``sim transfer tt --at reference_resistance=0.001,10,20,50`` (full-scale error -0.29 to -4.99 mV) and ``sim linearity tt --samples 4`` with ``--at return_resistance=0.001,1,2,5`` (worst trimmed INL 0.177 to 0.236 LSB) and ``--at vcm_offset=-3m,-1m,1m,3m`` (0.225 to 0.638 LSB).
+   * - 8
+     - Documents named no run for some figures, claimed the crossings for every row where six benches ran, and carried shifter figures from an uncommitted configuration. A check of the generated netlists could not fail, ``make`` rewrote a committed curve, trim_step was blind to a step of the wrong sign, and the slow library was timed at 100 C only.
+     - minor
+     - The README's results table is written by doc/results_table.py from the run's reports. Each note names the run that showed its failure, or says that it was not kept. The crossings are claimed for the benches that ran there. The build no longer rewrites the generated files, which a test compares with a fresh generation made apart. ``make`` draws its curve into build/, and ``make curves`` redraws the committed ones with the run's name in their titles, the layout plot included. trim_step takes each step's magnitude, and the own row trim_wrong_steps counts steps that fail to lower the leg. requirements.txt pins every version.
+     - ``tests/test_results_table.py``, ``tests/test_benches.py::test_generated_netlists_are_current``. With trim bits 0 and 3 swapped in the trim_leg deck, ``sim trim_leg tt`` printed trim_wrong_steps = 7 and a step of 0.98 %, both rows failing (a scratch edit, not kept).

@@ -277,6 +277,31 @@ def trim_leg(run, title, out):
     save(figure, "trim_leg.png", out, title)
 
 
+REJECTION_CODES = [0, 512, 1023]
+REJECTION_STYLES = ["-", "--", ":"]
+
+
+def supply_rejection(run, title, out):
+    bench = Path(run) / "spec" / "supply_rejection"
+    kinds = source(run)
+    figure, axis = plt.subplots(figsize=SIZE)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, corner in enumerate(corners(bench)):
+        for code, style in zip(REJECTION_CODES, REJECTION_STYLES):
+            table = columns(bench / corner / f"supply_rejection_{code}.txt", 2)
+            axis.semilogx(table[:, 0], table[:, -1], style, color=colours[index % len(colours)], linewidth=1,
+                          label=corner if code == 0 else None)
+    axis.axhline(26, color="black", linewidth=0.8)
+    axis.axhline(38, color="black", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection, vdd to out (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="upper right", fontsize=7)
+    axis.set_title(f"Supply rejection, solid at code 0, dashed at 512, dotted at 1023\n{blocks_label(kinds)}, {title}",
+                   fontsize=9)
+    save(figure, "supply_rejection.png", out, title)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of a signoff run of signoff/dac.toml, such as build/signoff/dac")
@@ -291,6 +316,7 @@ def main(arguments=None):
         settling(run, options.name, options.out)
         loop(run, options.name, options.out)
         trim_leg(run, options.name, options.out)
+        supply_rejection(run, options.name, options.out)
     except (PlotError, MeasurementError) as error:
         raise SystemExit(f"plot_datasheet: {error}") from None
 
