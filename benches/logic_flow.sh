@@ -35,7 +35,7 @@ done
 
 # Timing, one corner a session, on the flow's own Liberty files
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
-for corner in slow fast; do
+for corner in slow_hot slow_cold fast; do
     lib=$(sed -n "s|^export ${corner^^}_LIB_FILES = \$(KIT_LIB_DIR)/||p" "$root/flow/config.mk")
     [[ -n $lib && -f $lib_dir/$lib ]] || fail "no $corner Liberty file in flow/config.mk"
     TIMING_LIB=$lib_dir/$lib TIMING_NETLIST=$results/6_final.v TIMING_SPEF=$results/6_final.spef \
@@ -44,6 +44,7 @@ for corner in slow fast; do
         || { tail -20 "$work/timing_$corner.rpt" >&2; fail "timing at the $corner corner failed"; }
 done
 
-python3 "$root/flow/reports.py" --slow "$work/timing_slow.rpt" --fast "$work/timing_fast.rpt" \
+python3 "$root/flow/reports.py" --slow-hot "$work/timing_slow_hot.rpt" --slow-cold "$work/timing_slow_cold.rpt" \
+    --fast "$work/timing_fast.rpt" \
     --route-log "$logs/5_2_route.log" --route-report "$reports/5_route_drc.rpt" \
     --metrics "$logs/6_report.json" --seconds "$seconds"

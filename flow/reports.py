@@ -98,9 +98,18 @@ def routed_size(metrics):
         raise ReportError(f"unreadable flow metrics: {error}") from error
 
 
+def slow_figures(hot, cold):
+    """Setup and hold slack of the slow corner, each the worse of the hot and cold libraries, and each library's apart."""
+    (hot_setup, hot_hold), (cold_setup, cold_hold) = hot, cold
+    return {"setup_slack_slow_ns": min(hot_setup, cold_setup), "hold_slack_slow_ns": min(hot_hold, cold_hold),
+            "setup_slack_slow_hot_ns": hot_setup, "hold_slack_slow_hot_ns": hot_hold,
+            "setup_slack_slow_cold_ns": cold_setup, "hold_slack_slow_cold_ns": cold_hold}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--slow", required=True)
+    parser.add_argument("--slow-hot", required=True)
+    parser.add_argument("--slow-cold", required=True)
     parser.add_argument("--fast", required=True)
     parser.add_argument("--route-log", required=True)
     parser.add_argument("--route-report", required=True)
@@ -109,13 +118,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        figures = {}
+        slacks = {}
         periods = set()
-        for corner in ("slow", "fast"):
+        for corner in ("slow_hot", "slow_cold", "fast"):
             period, setup, hold = timing(read(getattr(arguments, corner)))
             periods.add(period)
-            figures[f"setup_slack_{corner}_ns"] = setup
-            figures[f"hold_slack_{corner}_ns"] = hold
+            slacks[corner] = (setup, hold)
+        figures = slow_figures(slacks["slow_hot"], slacks["slow_cold"])
+        figures["setup_slack_fast_ns"], figures["hold_slack_fast_ns"] = slacks["fast"]
         violations = route_violations(read(arguments.route_log), read(arguments.route_report))
         cells, area, die = routed_size(read(arguments.metrics))
     except ReportError as error:

@@ -105,6 +105,21 @@ def test_garbled_route_report_fails():
         reports.route_violations(case("logic_route.log"), "Short on met1 somewhere\n")
 
 
+# Slow corner at both temperatures
+
+@pytest.mark.parametrize("hot, cold", [((13.5, 0.95), (12.0, 1.2)), ((12.0, 1.2), (13.5, 0.95))])
+def test_slow_figures_take_the_worse_library_in_either_order(hot, cold):
+    figures = reports.slow_figures(hot, cold)
+    assert (figures["setup_slack_slow_ns"], figures["hold_slack_slow_ns"]) == (12.0, 0.95)
+    assert (figures["setup_slack_slow_hot_ns"], figures["hold_slack_slow_hot_ns"]) == hot
+    assert (figures["setup_slack_slow_cold_ns"], figures["hold_slack_slow_cold_ns"]) == cold
+
+
+def test_slow_figures_keep_a_negative_slack():
+    figures = reports.slow_figures((13.5, 0.95), (-0.2, -0.04))
+    assert (figures["setup_slack_slow_ns"], figures["hold_slack_slow_ns"]) == (-0.2, -0.04)
+
+
 # Whole parser
 
 def test_main_prints_the_figures(tmp_path, capsys):
@@ -114,15 +129,20 @@ def test_main_prints_the_figures(tmp_path, capsys):
                                    "finish__design__die__area": 3976.56}))
     report = tmp_path / "5_route_drc.rpt"
     report.write_text("")
-    arguments = ["--slow", str(CASES / "logic_timing_met.rpt"), "--fast", str(CASES / "logic_timing_violated.rpt"),
+    arguments = ["--slow-hot", str(CASES / "logic_timing_met.rpt"), "--slow-cold", str(CASES / "logic_timing_violated.rpt"),
+                 "--fast", str(CASES / "logic_timing_met.rpt"),
                  "--route-log", str(CASES / "logic_route.log"), "--route-report", str(report),
                  "--metrics", str(metrics), "--seconds", "81"]
     assert reports.main(arguments) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "setup_slack_slow_ns = 13.541",
-        "hold_slack_slow_ns = 0.953",
-        "setup_slack_fast_ns = -0.210",
-        "hold_slack_fast_ns = -0.041",
+        "setup_slack_slow_ns = -0.210",
+        "hold_slack_slow_ns = -0.041",
+        "setup_slack_slow_hot_ns = 13.541",
+        "hold_slack_slow_hot_ns = 0.953",
+        "setup_slack_slow_cold_ns = -0.210",
+        "hold_slack_slow_cold_ns = -0.041",
+        "setup_slack_fast_ns = 13.541",
+        "hold_slack_fast_ns = 0.953",
         "route_violations = 0",
     ]
 
