@@ -69,18 +69,26 @@ signoff: setup model netlists logic layout
 
 test: pytest signoff
 
-# shortest bench of each block at the crossings of benches/crossings.toml, outside CI
+# shortest bench of each block at the crossings of benches/crossings.toml, outside CI, then the
+# whole circuit, its step guard and the shifter at the skewed corners
 CROSSING_BENCHES := opamp_dc stability settling decoder trim_leg transfer
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ss_rc_low,ff_rc_high
+SKEWED_BENCHES := whole whole_step level_shifter
+SKEWED_CORNERS := fs_cold,sf_hot
 
-crossings: setup model netlists
+crossings: setup model netlists logic layout
 	mkdir -p build/crossings
 	status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j 2 \
 		--out build/crossings/runs > build/crossings/sim.log 2>&1 || status=$$?; \
 	test -s build/crossings/runs/spec/values.csv || status=1; \
+	$(SIGNOFF) sim benches/crossings.toml $(SKEWED_BENCHES) --corner $(SKEWED_CORNERS) -j 2 \
+		--out build/crossings/skewed > build/crossings/skewed.log 2>&1 || status=$$?; \
+	test -s build/crossings/skewed/spec/values.csv || status=1; \
 	{ echo "# make crossings, exit status $$status"; echo; cat build/crossings/sim.log; echo; \
-	  cat build/crossings/runs/spec/table.md build/crossings/runs/spec/values.csv; } > build/crossings/crossings.md 2>&1; \
+	  cat build/crossings/runs/spec/table.md build/crossings/runs/spec/values.csv; echo; \
+	  cat build/crossings/skewed.log; echo; \
+	  cat build/crossings/skewed/spec/table.md build/crossings/skewed/spec/values.csv; } > build/crossings/crossings.md 2>&1; \
 	cat build/crossings/crossings.md; exit $$status
 
 # stability at ff_hot with the res_high_po perimeter capacitance that neither model nor extraction carries

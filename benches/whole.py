@@ -19,6 +19,15 @@ CLOCK_HIGH = 10e-9
 HOLD = 20e-9
 END = 9.6e-6
 
+# time step
+# Every corner of a PWL source is a breakpoint, so the clock source carries one every 0.5 ns
+# from the start of each clock edge, and of the reset release, to 2 ns past its end. That holds
+# the step under 0.2 ns while the flops switch, because the step control can't see their nodes
+# (doc/notes/whole-flop-time-step.md). Elsewhere the step may grow to 20 ns.
+MAXIMUM_STEP = 20e-9
+BREAKPOINT_SPACING = 0.5e-9
+SETTLE = 2e-9
+
 
 @dataclass(frozen=True)
 class Load:
@@ -47,19 +56,58 @@ CODE_PINS = [f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1)]
 TRIM_PINS = [f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(4)]
 
 
-def pwl(name, points):
-    """A register input at dvdd levels through 1 kOhm, from (time, level) steps with 5 ns edges."""
+def corners(points):
+    """(time, level) corners of a PWL from (time, level) steps, each step a 5 ns ramp."""
     level = points[0][1]
-    text = [f"0 {{vdig * {level}}}"]
+    result = [(0.0, level)]
     for when, new in points[1:]:
         if new != level:
-            text.append(f"{when:.6g} {{vdig * {level}}} {when + EDGE:.6g} {{vdig * {new}}}")
+            result += [(when, level), (when + EDGE, new)]
             level = new
-    return [f"v{name} {name}_pin 0 pwl({' '.join(text)})", f"r{name} {name}_pin {name} 1k"]
+    return result
 
 
-def register_inputs():
-    """clk, rst_n and the load buses, which change only around the loads."""
+def event_windows(loads=LOADS):
+    """(start, stop) of every clock edge and of the reset release, each with 2 ns after it."""
+    edges = [RESET_RELEASE]
+    for load in loads:
+        edges += [load.time, load.time + CLOCK_HIGH]
+    windows = []
+    for edge in sorted(edges):
+        start, stop = edge, edge + EDGE + SETTLE
+        if windows and start <= windows[-1][1] + 1e-15:
+            windows[-1] = (windows[-1][0], max(windows[-1][1], stop))
+        else:
+            windows.append((start, stop))
+    return windows
+
+
+def level_at(points, when):
+    for (time0, level0), (time1, level1) in zip(points, points[1:]):
+        if time0 <= when <= time1 and time1 > time0:
+            return level0 + (level1 - level0) * (when - time0) / (time1 - time0)
+    return points[-1][1]
+
+
+def with_breakpoints(points, spacing, loads=LOADS):
+    """The corners with one more every spacing through each event window, on the same waveform."""
+    extra = []
+    for start, stop in event_windows(loads):
+        count = round((stop - start) / spacing)
+        extra += [start + index * (stop - start) / count for index in range(count + 1)]
+    times = sorted({round(when * 1e15) for when, _ in points} | {round(when * 1e15) for when in extra})
+    return [(femtoseconds * 1e-15, round(level_at(points, femtoseconds * 1e-15), 9)) for femtoseconds in times]
+
+
+def pwl(name, points):
+    """A register input at dvdd levels through 1 kOhm, from its PWL corners."""
+    pairs = [f"{when:.9g} {{vdig * {level:.6g}}}" for when, level in points]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return [f"v{name} {name}_pin 0 pwl({rows[0]}", *[f"+ {row}" for row in rows[1:]], "+ )", f"r{name} {name}_pin {name} 1k"]
+
+
+def register_inputs(spacing=BREAKPOINT_SPACING, loads=LOADS):
+    """clk, rst_n and the load buses, which change only around the loads; the clock carries the breakpoints."""
     steps = {name: [(0.0, 0)] for name in ["clk", "code_load", "trim_load"]}
     steps["rst_n"] = [(0.0, 0), (RESET_RELEASE, 1)]
     for bit in range(ladder.BITS):
@@ -68,7 +116,7 @@ def register_inputs():
         steps[f"trim_in{bit}"] = [(0.0, 0)]
     for bit in range(3):
         steps[f"trim_select{bit}"] = [(0.0, 0)]
-    for load in LOADS:
+    for load in loads:
         start, stop = load.time - SETUP, load.time + CLOCK_HIGH + HOLD
         steps["clk"] += [(load.time, 1), (load.time + CLOCK_HIGH, 0)]
         if load.code is not None:
@@ -83,8 +131,17 @@ def register_inputs():
                 steps[f"trim_select{bit}"].append((start, (load.leg >> bit) & 1))
     lines = []
     for name, points in steps.items():
+        points = corners(points)
+        if name == "clk":
+            points = with_breakpoints(points, spacing, loads)
         lines += pwl(name, points)
     return lines
+
+
+def transient(scale=1, loads=LOADS, end=END):
+    """Integration method, solver, step bound and register inputs; scale divides every step bound."""
+    return [".option method=gear klu", f".tran 2n {end:g} 0 {MAXIMUM_STEP / scale:.6g}",
+            *register_inputs(BREAKPOINT_SPACING / scale, loads)]
 
 
 def registers_instance():
@@ -115,10 +172,7 @@ def probes(check):
 def transient_deck(bench):
     lines = ["* Whole circuit under its register logic", f'.include "{bench.header}"', f'.include "{bench.netlist}"',
              f'.include "{REGISTERS}"', deck.top_level(), deck.fixture_text(bench.return_resistance, bench.vcm_offset),
-             *register_inputs(), *registers_instance(), deck.dut(), "",
-             "* Gear, because trapezoidal steps of 1.5 ns across a falling clock edge flipped every flop",
-             "* (doc/notes/whole-trapezoidal-flops.md).",
-             ".option method=gear", f".tran 2n {END:g} 0 20n", *[line for check in CHECKS for line in probes(check)], ".end"]
+             *registers_instance(), deck.dut(), *transient(), *[line for check in CHECKS for line in probes(check)], ".end"]
     return "\n".join(lines) + "\n"
 
 
