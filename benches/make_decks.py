@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the testbench decks whose pin lists are regular: opamp_dc.sp, settling.sp and transfer.sp."""
+"""Types out the testbench decks whose pin lists are regular: opamp_dc.sp, settling.sp, steps.sp and transfer.sp."""
 
 from pathlib import Path
 
@@ -12,6 +12,9 @@ TRANSFER_CODES = [0, 1, 63, 64, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640
 TRANSFER_HOLD = 4e-6
 SETTLING_STEP = 1e-6
 SETTLING_END = 7e-6
+STEP_CODES = [0, 1023, 0, 511, 512, 511]
+STEP_START = 1e-6
+STEP_HOLD = 3e-6
 
 
 def header(title, source):
@@ -86,6 +89,17 @@ def settling():
     return lines
 
 
+def steps():
+    times = [0.0] + [STEP_START + index * STEP_HOLD for index in range(len(STEP_CODES) - 1)]
+    end = times[-1] + STEP_HOLD
+    lines = header("Code steps through the decoder: full scale both ways and the major carry both ways, 10 pF load", "steps")
+    lines += dut() + [""] + stepped_pins(STEP_CODES, times)
+    lines += ["", f".tran 1n {end:g} 0 2n", "",
+              ".control", "save out xdut.sum vcm", "set wr_singlescale", "run", "wrdata steps.txt v(out) v(xdut.sum) v(vcm)",
+              ".endc", ".end"]
+    return lines
+
+
 def transfer():
     times = [index * TRANSFER_HOLD for index in range(len(TRANSFER_CODES))]
     lines = header("Transfer: major-carry codes stepped through the decoder, whole DAC on transistors", "transfer")
@@ -104,7 +118,7 @@ def transfer():
 
 
 def main():
-    for name, build in (("opamp_dc", opamp_dc), ("settling", settling), ("transfer", transfer)):
+    for name, build in (("opamp_dc", opamp_dc), ("settling", settling), ("steps", steps), ("transfer", transfer)):
         (HERE / f"{name}.sp").write_text("\n".join(build()) + "\n")
 
 

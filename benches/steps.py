@@ -1,0 +1,64 @@
+"""Settling, glitch impulse and excursions of benches/steps.sp: full scale and the major carry, both ways."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+sys.path.insert(0, str(HERE))
+from dac.waveform import excursion, glitch_impulse, largest_deviation, read_columns, settling_time  # noqa: E402
+from make_decks import STEP_CODES, STEP_HOLD, STEP_START  # noqa: E402
+
+LSB = 1 / 1024
+HALF_BAND = 0.5 * LSB
+# The glitch impulse is taken over the first microsecond after the code pins move, which holds
+# the whole glitch and the settling of a one-LSB step.
+GLITCH_WINDOW = 1e-6
+NAMES = {(0, 1023): "rise_full", (1023, 0): "fall_full", (0, 511): "rise_mid", (511, 512): "rise_carry",
+         (512, 511): "fall_carry"}
+
+
+def step_table():
+    """(name, time of the pin edge, end of the hold, code before, code after) of every step of the deck."""
+    rows = []
+    for index in range(1, len(STEP_CODES)):
+        start = round(STEP_START + (index - 1) * STEP_HOLD, 12)
+        before, after = STEP_CODES[index - 1], STEP_CODES[index]
+        rows.append((NAMES[(before, after)], start, round(start + STEP_HOLD, 12), before, after))
+    return rows
+
+
+def measure(time, out, summing, vcm):
+    """{figure: value} of every step."""
+    figures = {}
+    for name, start, stop, _, _ in step_table():
+        initial = float(np.interp(start, time, out))
+        last = time < stop
+        final = float(out[last][-1])
+        figures[f"settle_us_{name}"] = settling_time(time[last], out[last], start, final, HALF_BAND) * 1e6
+        figures[f"glitch_pvs_{name}"] = glitch_impulse(time, out, start, start + GLITCH_WINDOW, final) * 1e12
+        above, below = excursion(time, out, start, stop, initial, final)
+        figures[f"above_lsb_{name}"] = above / LSB
+        figures[f"below_lsb_{name}"] = below / LSB
+        figures[f"sum_peak_mv_{name}"] = largest_deviation(time, summing, vcm, start, stop) * 1e3
+        figures[f"final_v_{name}"] = final
+    figures["glitch_carry_pvs"] = max(abs(figures["glitch_pvs_rise_carry"]), abs(figures["glitch_pvs_fall_carry"]))
+    return figures
+
+
+def main(folder):
+    table = read_columns(folder / "steps.txt", 4)
+    time, out, summing, vcm = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+    figures = measure(time, out, summing, vcm)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if not name.startswith("final") else f"{name} = {value:.6f}")
+    edges = " ".join(f"{name} {start:g}" for name, start, _, _, _ in step_table())
+    np.savetxt(folder / "steps_waveforms.txt", table, fmt="%.9e",
+               header=f"time_s out_v sum_v vcm_v\npin edges (s): {edges}")
+
+
+if __name__ == "__main__":
+    main(Path(os.environ.get("SIGNOFF_DIR", ".")))
