@@ -15,6 +15,8 @@ SETTLING_END = 7e-6
 STEP_CODES = [0, 1023, 0, 511, 512, 511]
 STEP_START = 1e-6
 STEP_HOLD = 3e-6
+STEP_GRID = 0.1e-9
+STEP_GRID_SPAN = 30e-9
 
 
 def header(title, source):
@@ -94,6 +96,15 @@ def steps():
     end = times[-1] + STEP_HOLD
     lines = header("Code steps through the decoder: full scale both ways and the major carry both ways, 10 pF load", "steps")
     lines += dut() + [""] + stepped_pins(STEP_CODES, times)
+    count = round(STEP_GRID_SPAN / STEP_GRID)
+    grid = [0.0] + [round(time + index * STEP_GRID, 13) for time in times[1:] for index in range(count + 1)]
+    lines += ["", "* Breakpoints every 0.1 ns for 30 ns after each pin edge keep the time step small while the",
+              "* switches change over. Under the 2 ns maximum step alone the carry glitch impulse read up to",
+              "* eight times too large (doc/notes/steps-time-step.md).",
+              "vgrid grid 0 pwl("]
+    points = [f"{time:.10g} 0" for time in grid]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    lines += ["+ )", "rgrid grid 0 1k"]
     lines += ["", f".tran 1n {end:g} 0 2n", "",
               ".control", "save out xdut.sum vcm", "set wr_singlescale", "run", "wrdata steps.txt v(out) v(xdut.sum) v(vcm)",
               ".endc", ".end"]
