@@ -19,9 +19,9 @@ OFF = 1e18
 LEG_CURRENT = 12.5e-6
 RESISTOR_BOUNDS = (0.98, 1.02)
 # The generator sits across the switch's terminals, outside the kit's series resistance, so the
-# switch's thermal noise reads high by (Z gds)^2 and that resistance's own noise, 1.15 times
-# 4kT Re(Z) at tt. We take that margin rather than guess at the kit's internal nodes.
-SWITCH_BOUNDS = (0.97, 1.25)
+# switch's thermal noise reads high by (Z gds)^2 and that resistance's own noise: 1.08 to 1.25
+# times 4kT Re(Z) over the corners. We take that margin rather than guess at the kit's inner nodes.
+SWITCH_BOUNDS = (0.97, 1.35)
 OUT_TOLERANCE = 0.01
 SUM_TOLERANCE = 0.005
 
