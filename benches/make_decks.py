@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the testbench decks whose pin lists are regular: opamp_dc.sp, settling.sp and transfer.sp."""
+"""Types out the testbench decks whose pin lists are regular: opamp_dc.sp, settling.sp, steps.sp and transfer.sp."""
 
 import sys
 from pathlib import Path
@@ -13,6 +13,11 @@ TRANSFER_CODES = [0, 1, 63, 64, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640
 TRANSFER_HOLD = 4e-6
 SETTLING_STEP = 1e-6
 SETTLING_END = 7e-6
+STEP_CODES = [0, 1023, 0, 511, 512, 511]
+STEP_START = 1e-6
+STEP_HOLD = 3e-6
+STEP_GRID = 0.1e-9
+STEP_GRID_SPAN = 30e-9
 
 
 def header(title, source):
@@ -87,6 +92,26 @@ def settling():
     return lines
 
 
+def steps():
+    times = [0.0] + [STEP_START + index * STEP_HOLD for index in range(len(STEP_CODES) - 1)]
+    end = times[-1] + STEP_HOLD
+    lines = header("Code steps through the decoder: full scale both ways and the major carry both ways, 10 pF load", "steps")
+    lines += dut() + [""] + stepped_pins(STEP_CODES, times)
+    count = round(STEP_GRID_SPAN / STEP_GRID)
+    grid = [0.0] + [round(time + index * STEP_GRID, 13) for time in times[1:] for index in range(count + 1)]
+    lines += ["", "* Breakpoints every 0.1 ns for 30 ns after each pin edge keep the time step small while the",
+              "* switches change over. Under the 2 ns maximum step alone the carry glitch impulse read up to",
+              "* eight times too large (doc/notes/steps-time-step.md).",
+              "vgrid grid 0 pwl("]
+    points = [f"{time:.10g} 0" for time in grid]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    lines += ["+ )", "rgrid grid 0 1k"]
+    lines += ["", f".tran 1n {end:g} 0 2n", "",
+              ".control", "save out xdut.sum vcm", "set wr_singlescale", "run", "wrdata steps.txt v(out) v(xdut.sum) v(vcm)",
+              ".endc", ".end"]
+    return lines
+
+
 def transfer():
     times = [index * TRANSFER_HOLD for index in range(len(TRANSFER_CODES))]
     lines = header("Transfer: major-carry codes stepped through the decoder, whole DAC on transistors", "transfer")
@@ -105,8 +130,10 @@ def transfer():
 
 
 def main(folder=HERE):
-    for name, build in (("opamp_dc", opamp_dc), ("settling", settling), ("transfer", transfer)):
-        (Path(folder) / f"{name}.sp").write_text("\n".join(build()) + "\n")
+    for name, build in (("opamp_dc", opamp_dc), ("settling", settling), ("steps", steps), ("transfer", transfer)):
+        (Path(folder) / f"{name}.sp").write_text("
+".join(build()) + "
+")
 
 
 if __name__ == "__main__":
