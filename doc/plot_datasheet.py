@@ -302,6 +302,105 @@ def supply_rejection(run, title, out):
     save(figure, "supply_rejection.png", out, title)
 
 
+NOISE_GROUPS = ["opamp", "feedback", "ladder"]
+
+
+def noise_table(path):
+    """{column name: values} of benches/noise.py's density file, named by its header."""
+    lines = need_file(path).read_text().splitlines()
+    names = lines[0].lstrip("#").split() if lines and lines[0].startswith("#") else []
+    table = columns(path, len(names))
+    if table.shape[1] != len(names) or "frequency_hz" not in names or "total_v2_per_hz" not in names:
+        raise PlotError(f"{path} has no header naming its {table.shape[1]} columns")
+    found = {name.removesuffix("_v2_per_hz"): table[:, index] for index, name in enumerate(names)}
+    for name, values in found.items():
+        if name != "kit" and np.any(values < 0):
+            raise PlotError(f"{path} holds a negative density of {name}")
+    return found
+
+
+def noise_density(run, title, out):
+    bench = Path(run) / "spec" / "noise"
+    kinds = source(run)
+    figure, axis = plt.subplots(figsize=SIZE)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, corner in enumerate(corners(bench)):
+        found = noise_table(bench / corner / "noise_density_512.txt")
+        frequency = found["frequency_hz"]
+        axis.loglog(frequency, np.sqrt(found["total"]) * 1e9, color=colours[index % len(colours)], linewidth=1, label=corner)
+        if index == 0:
+            for group, style in zip(NOISE_GROUPS, ["--", "-.", ":"]):
+                if group not in found:
+                    raise PlotError(f"{bench / corner}/noise_density_512.txt has no column for {group}")
+                axis.loglog(frequency, np.sqrt(found[group]) * 1e9, style, color="grey", linewidth=0.8,
+                            label=f"{group}, {corner}")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("noise at out (nV/sqrt(Hz))")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="upper right", fontsize=7)
+    axis.set_title(f"Output noise density at code 512, triode channel noise set to 4kT gds\n{blocks_label(kinds)}, {title}",
+                   fontsize=9)
+    save(figure, "noise.png", out, title)
+
+
+STEP_EDGES = re.compile(r"^#\s*pin edges \(s\):(?P<edges>.*)$")
+
+
+def step_edges(path):
+    """{step name: time of its pin edge} from the header of benches/steps.py's waveform file."""
+    for line in need_file(path).read_text().splitlines():
+        match = STEP_EDGES.match(line)
+        if match:
+            words = match["edges"].split()
+            if not words or len(words) % 2:
+                break
+            try:
+                return {name: float(when) for name, when in zip(words[::2], words[1::2])}
+            except ValueError:
+                break
+    raise PlotError(f"{path} names no pin edges")
+
+
+STEP_NAMES = {"rise_full": "0 to 1023", "fall_full": "1023 to 0", "rise_carry": "511 to 512", "fall_carry": "512 to 511"}
+STEP_SHOWN = 2.5e-6
+
+
+def steps(run, title, out):
+    bench = Path(run) / "spec" / "steps"
+    kinds = source(run)
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
+    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, corner in enumerate(corners(bench)):
+        path = bench / corner / "steps_waveforms.txt"
+        edges = step_edges(path)
+        if not set(STEP_NAMES) <= set(edges):
+            raise PlotError(f"{path} names the steps {sorted(edges)}, not all of {sorted(STEP_NAMES)}")
+        table = columns(path, 4)
+        time, value = table[:, 0], table[:, 1]
+        ends = sorted(edges.values()) + [time[-1]]
+        for name, style in zip(STEP_NAMES, ["-", "--", "-", "--"]):
+            start = edges[name]
+            stop = ends[ends.index(start) + 1]
+            shown = (time >= start - 0.1e-6) & (time <= min(stop, start + STEP_SHOWN))
+            final = value[time < stop][-1]
+            axis = upper if name.endswith("full") else lower
+            axis.plot((time[shown] - start) * 1e6, (value[shown] - final) / LSB, style,
+                      color=colours[index % len(colours)], linewidth=0.9, label=corner if name == "rise_full" else None)
+    for axis in (upper, lower):
+        for edge in (-0.5, 0.5):
+            axis.axhline(edge, color="black", linewidth=0.6, linestyle=":")
+        axis.grid(True, alpha=0.3)
+    upper.set_ylim(-8, 8)
+    lower.set_ylim(-8, 8)
+    upper.set_ylabel("0 and 1023 (LSB)")
+    lower.set_ylabel("511 and 512 (LSB)")
+    lower.set_xlabel("time after the pin edge (us)")
+    upper.legend(loc="upper right", fontsize=7)
+    upper.set_title(f"Out less its final value, 10 pF, solid rising, dashed falling\n{blocks_label(kinds)}, {title}",
+                    fontsize=9)
+    save(figure, "steps.png", out, title)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of a signoff run of signoff/dac.toml, such as build/signoff/dac")
@@ -317,6 +416,8 @@ def main(arguments=None):
         loop(run, options.name, options.out)
         trim_leg(run, options.name, options.out)
         supply_rejection(run, options.name, options.out)
+        noise_density(run, options.name, options.out)
+        steps(run, options.name, options.out)
     except (PlotError, MeasurementError) as error:
         raise SystemExit(f"plot_datasheet: {error}") from None
 

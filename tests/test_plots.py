@@ -112,3 +112,50 @@ def test_source_names_extracted_and_schematic_cells(tmp_path):
     assert kinds == {"dac_core": "extracted", "opamp": "schematic", "thermo_decoder": "schematic"}
     assert plots.blocks_label(kinds) == "extracted core, other blocks schematic"
     assert plots.blocks_label({"dac_core": "extracted", "opamp": "schematic"}) == "extracted core, opamp schematic"
+
+
+# Noise density and steps files
+
+def density_file(path, names, rows):
+    path.write_text("# " + " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [["opamp", "feedback"], ["feedback", "opamp"]])
+def test_noise_columns_are_read_by_their_header(tmp_path, order):
+    names = ["frequency_hz", "total_v2_per_hz", "kit_v2_per_hz"] + [f"{group}_v2_per_hz" for group in order]
+    density = {"opamp": 4e-16, "feedback": 1e-16}
+    rows = [[frequency, 5e-16, -1e-18] + [density[group] for group in order] for frequency in (1.0, 10.0, 100.0)]
+    found = plots.noise_table(density_file(tmp_path / "noise_density_512.txt", names, rows))
+    assert found["opamp"] == pytest.approx([4e-16] * 3)
+    assert found["feedback"] == pytest.approx([1e-16] * 3)
+    assert found["frequency_hz"][-1] == 100.0
+
+
+def test_negative_group_noise_or_a_missing_header_fails(tmp_path):
+    names = ["frequency_hz", "total_v2_per_hz", "kit_v2_per_hz", "opamp_v2_per_hz"]
+    rows = [[1.0, 5e-16, 5e-16, -4e-16], [10.0, 5e-16, 5e-16, 4e-16]]
+    with pytest.raises(plots.PlotError, match="negative density of opamp"):
+        plots.noise_table(density_file(tmp_path / "negative.txt", names, rows))
+    path = tmp_path / "bare.txt"
+    path.write_text("1 5e-16 5e-16 4e-16\n10 5e-16 5e-16 4e-16\n")
+    with pytest.raises(plots.PlotError):
+        plots.noise_table(path)
+    with pytest.raises(plots.PlotError):
+        plots.noise_table(tmp_path / "none.txt")
+
+
+def steps_file(path, edges_line):
+    path.write_text(f"# time_s out_v sum_v vcm_v\n{edges_line}\n0 1.4 1.4 1.4\n1e-6 1.9 1.4 1.4\n")
+    return path
+
+
+def test_step_edges_are_read_from_the_header(tmp_path):
+    path = steps_file(tmp_path / "steps_waveforms.txt", "# pin edges (s): rise_full 1e-06 fall_full 4e-06 rise_carry 7e-06")
+    assert plots.step_edges(path) == {"rise_full": 1e-6, "fall_full": 4e-6, "rise_carry": 7e-6}
+
+
+@pytest.mark.parametrize("edges_line", ["# pin edges (s): rise_full", "# pin edges (s): rise_full soon", "# nothing here"])
+def test_garbled_step_edges_fail(tmp_path, edges_line):
+    with pytest.raises(plots.PlotError):
+        plots.step_edges(steps_file(tmp_path / "steps_waveforms.txt", edges_line))
