@@ -28,10 +28,11 @@ SOURCES = {
     "steps": "transistors, extracted core",
     "noise": "transistors, extracted core",
     "supply_rejection": "transistors, extracted core",
+    "rail_droop": "transistors, extracted core",
     "decoder": "shifters and decoder, schematic",
     "level_shifter": "shifter, schematic",
     "whole": "transistors, extracted core, registers on sky130hd cells",
-    "whole_guard": "registers on sky130hd cells and shifters",
+    "whole_step": "registers on sky130hd cells and shifters",
     "logic_bench": "RTL in Icarus",
     "logic_flow": "routed logic on sky130hd",
 }

@@ -39,7 +39,9 @@ The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
 
 While rst_n is low the code is 0 and every trim is 7, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states and the output sits anywhere between about 1.4 and 2.4 V until then. On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg, and code and trim can be written on the same edge.
 
-The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 84 cells: 17 flops with reset, 21 with set for the trim bits at 1, 38 multiplexers, 7 decode gates and a buffer. Routed, with its port buffers and taps, it is 213 cells with 2380 um2 of cell area on a die of 3977 um2 (logic_flow bench, CI run of commit f775889).
+The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 84 cells: 17 flops with reset, 21 with set for the trim bits at 1, 38 multiplexers, 7 decode gates and a buffer. Routed, with its port buffers and taps, it is 213 cells with 2380 um2 of cell area on a die of 3977 um2 (logic_flow bench, CI run of commit f775889).
+
+Each switch pair is driven by a make-before-break driver in the decoder, whose high level is the gate rail vgate rather than vdd. The rail is vdd through 132 kOhm of res_high_po into 20 pF of MIM capacitance, a corner near 60 kHz, and the eight always-on feedback switches take their gates from it too. Every switch that conducts couples its gate into the summing node, so without the rail vdd ripple near 1 MHz reached the output about 37 dB down. A full-scale code change draws about 1.6 pC from the rail, and the rail_droop bench reports how far it sags (doc/notes/supply-rejection-gate-rail.md). It recovers with a 2.6 us time constant, and the settling rows of the steps bench run with the rail in place.
 
 A shifter is eight MOS: an input inverter on dvdd, a cross-coupled g5v0d10v5 stage and an output inverter on vdd. It draws no static current in either state or during power-up in either supply order.
 
@@ -81,8 +83,14 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Crossing of a switch pair's gate signals | every leg and bit, both ways | at least 2.4 V (P) |
 | Lowest dvdd at which a shifter flips | vdd 3.6 V at every corner | at most 1.45 V (P) |
 | Shifter delay, rising / falling | corner's dvdd, vdd 3.6 V | reported (P) |
+| Supply rejection, vdd to out | DC to 1 MHz, codes 0, 512 and 1023 | at least 26 dB (P), goal 38 dB (P) |
+| Output noise, 1 Hz to 1 MHz | codes 0, 512 and 1023, 10 pF | at most 244 uV rms (P), goal 61 uV rms (P) |
+| Settling within 0.5 LSB | 0 to 1023, 1023 to 0, 511 to 512 and 512 to 511 through the decoder, 10 pF | at most 2 us (P) |
+| Glitch impulse at the major carry | 511 to 512 and 512 to 511, 10 pF | goal 100 pV s (P) |
+| Gate rail droop | full-scale step either way | reported (P) |
 | Whole circuit, output against its static value | registers load 0, 1023, 512, 0 and a trim | at most 0.5 LSB (P) |
 | Whole circuit, wrong register or shifter outputs | after reset and after each load | none (P) |
+| Registers and shifters alone, outputs that differ with a ten times smaller time step | the whole circuit's loads | none (P) |
 | Register logic, testbench failures and unknown outputs after reset | Icarus | none (S) |
 | Register logic, setup and hold slack | routed, slow libraries at 100 C and -40 C and the fast library, 5 % derate | at least 0 (S) |
 | Register logic, routing violations | detailed routing | none (S) |

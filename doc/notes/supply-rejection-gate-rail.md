@@ -67,7 +67,7 @@ In the layout the vdd port of dac_core became vgate. The feedback switches' gate
 
 ## Result
 
-From `signoff sim signoff/dac.toml supply_rejection rail_droop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` with the gate rail and the shield:
+From `signoff sim signoff/dac.toml supply_rejection rail_droop --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2` with the gate rail and the shield, on the circuits and layout of commit 242d8e0:
 
 | Corner | Code 0 | Code 512 | Code 1023 |
 |---|---|---|---|
