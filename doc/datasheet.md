@@ -95,9 +95,9 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Register logic, setup and hold slack | routed, slow libraries at 100 C and -40 C and the fast library, 5 % derate | at least 0 (S) |
 | Register logic, routing violations | detailed routing | none (S) |
 
-The shifter's hard case is slow NMOS against fast PMOS at -40 C. The kit's fs corner there, outside CI, gave 1.24 V for the lowest dvdd (doc/notes/level-shifter-bench.md), which leaves about 0.2 V below the 1.45 V limit for mismatch.
+The shifter's hard case is slow NMOS against fast PMOS at -40 C. The kit's fs corner there (fs_cold of doc/crossings.md, outside CI) gave 1.24 V for the lowest dvdd, which leaves about 0.2 V below the 1.45 V limit for mismatch.
 
-doc/crossings.md adds the crossings that the locked corners leave out (slow devices at 3.6 V, fast devices at 3.0 V, and passives moved against the devices). Only the benches that it names ran there, and their rows are met.
+doc/crossings.md adds the crossings that the locked corners leave out (slow devices at 3.6 V, fast devices at 3.0 V, passives moved against the devices, and NMOS skewed against PMOS). Only the benches that it names ran there, and their rows are met.
 
 Two figures that the tables do not carry:
 
