@@ -131,9 +131,7 @@ def transfer():
 
 def main(folder=HERE):
     for name, build in (("opamp_dc", opamp_dc), ("settling", settling), ("steps", steps), ("transfer", transfer)):
-        (Path(folder) / f"{name}.sp").write_text("
-".join(build()) + "
-")
+        (Path(folder) / f"{name}.sp").write_text("\n".join(build()) + "\n")
 
 
 if __name__ == "__main__":
