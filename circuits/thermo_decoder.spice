@@ -9,8 +9,11 @@ xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 .ends
 
 * rail inverter
+* A weak pull-up (Wp/Wn = 1.5) makes a rising rail lag a falling one. It offsets the level
+* shifters, which pass a rising bit about 0.3 ns early at ff_hot and so let legs 5 and 7 see
+* code 7 at 511 to 512 (doc/notes/steps-carry-glitch.md).
 .subckt thermo_decoder_rail a y vdd vss
-xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp y a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn y a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
 
@@ -87,7 +90,9 @@ xnc z c vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.5
 xinv_p on on_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xinv_n on on_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xsum_pa sum on_n vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The sum side's pull-up from on_n is half the others, so that its turn-on lags and a short
+* runt on on_n cannot lift sum.
+xsum_pa sum on_n vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsum_pb sum ret vgate vgate sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsum_na sum ret sum_x vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsum_nb sum_x on_n vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
