@@ -192,7 +192,7 @@ Before the corners were taken as closed, the shortest bench of each block ran on
 Review of the signed-off main and held-out runs
 -----------------------------------------------
 
-These cases come from a reading of the signed-off circuits, layout, extracted netlist and benches, with single runs at one corner. The two cases of the review of the plan beyond the specification that the integration work answers are rows B2 and B4.
+These cases come from a reading of the signed-off circuits, layout, extracted netlist and benches, with single runs at one corner. The two cases of the review of the plan beyond the specification that the integration work answers are rows B2 and B4. Cases 4 (no defined state without dvdd, and no power-down) and 7 (the layout's area and one-dimensional centroid) are still open and have no row yet.
 
 .. list-table::
    :header-rows: 1
@@ -203,6 +203,26 @@ These cases come from a reading of the signed-off circuits, layout, extracted ne
      - Severity
      - Fix
      - Covered by
+   * - 1
+     - The whole-circuit bench's pass rested on the time step. At fs, -40 C, vdd 3.6 V, dvdd 1.98 V it loaded no code (code error 1021.9 LSB, 62 load errors), and one dfrtp_1 alone missed a 10 ns clock pulse there and at sf, 125 C, with gear at the default maximum step.
+     - serious
+     - The kit's latch nodes hold a few fC, below the step control's charge floor, so nothing but the maximum step and the breakpoints bounds a step across a clock edge (doc/notes/whole-flop-time-step.md). The clock source of the whole bench carries a breakpoint every 0.5 ns from each clock edge to 2 ns past it. The own bench whole_step loads the same codes and trims into the registers and shifters alone, at the bench's step bounds and with both divided by ten, and its row counts the outputs that differ (at most 0).
+     - Row whole_step at every corner (README results table). WHOLE_CROSSINGS
+   * - 2
+     - Supply rejection was unmeasured. At tt, code 512, on the extracted core it was 39 dB at 1 MHz, because every conducting switch coupled its gate, held at vdd, into the summing node.
+     - minor
+     - The own bench supply_rejection runs AC from vdd to out at codes 0, 512 and 1023. The drivers' high level and the always-on gates come from the gate rail vgate (132 kOhm of res_high_po into 20 pF of MIM), and a vret track shields the sum bus in the layout (doc/notes/supply-rejection-gate-rail.md).
+     - Rows supply_rejection (at least 26 dB) and supply_rejection_12bit (goal 38 dB) at every corner, and gate_rail_droop reported (README results table). Before the rail the worst figures to 1 MHz were 36.8 to 37.9 dB, with it 39.4 to 45.4 dB (the note's runs on commits 77cc522 and 242d8e0).
+   * - 3
+     - Code changes were judged only from 0 to 512. At ss_hot a first run showed about 650 pV s at 511 to 512, the summing node 0.63 V off vcm on full-scale steps and 0.957 us to settle rising from 0 to 1023.
+     - minor
+     - The own bench steps runs the four steps into 10 pF and prints each one's settling, glitch impulse, peak excursion and the summing node's excursion. The rail inverters' pull-ups were halved, so that a rising code rail lags a falling one, and so was the drivers' sum-side pull-up, so that a short runt on a decoder output cannot lift a sum gate (doc/notes/steps-carry-glitch.md). The worst carry glitch fell from 294 pV s (ff_hot) to 150 pV s (ss_hot). The goal of 100 pV s is still missed, because the level shifters pass a rising bit early at ff_hot and a falling one early at ss_hot, and it stays in signoff/pending.
+     - Rows settling_full_rise, settling_full_fall, settling_carry_rise and settling_carry_fall (at most 2 us) and the goal row glitch_carry (100 pV s) at every corner (README results table). The note's runs of ``sim steps`` at the five corners on commit 3360bec and with the fix, which also reran decoder, settling and supply_rejection at every corner (the lowest pair crossing fell from 2.641 to 2.525 V at ss_hot, against 2.4 V).
+   * - 5
+     - Output noise was unmeasured.
+     - minor
+     - The own bench noise runs .noise at codes 0, 512 and 1023 and prints the density at 1 kHz and 100 kHz, the integral from 1 Hz to 1 MHz and each device group's share.
+     - Rows noise_integral (at most 244 uV rms) and noise_integral_stretch (61 uV rms) at every corner (README results table). At tt the integral was 17.4, 23.4 and 30.5 uV rms at codes 0, 512 and 1023, the op-amp 42 to 64 % of it and the feedback resistor most of the rest (``sim noise tt`` on commit e1066aa).
    * - 6
      - The port table gave no source impedance, while each 10 Ohm on vref moves full scale by about 1 LSB and 10 Ohm on vret had raised trimmed INL from 0.146 to 0.289 LSB.
      - minor
@@ -211,5 +231,15 @@ These cases come from a reading of the signed-off circuits, layout, extracted ne
    * - 8
      - Documents named no run for some figures, claimed the crossings for every row where six benches ran, and carried shifter figures from an uncommitted configuration. A check of the generated netlists could not fail, ``make`` rewrote a committed curve, trim_step was blind to a step of the wrong sign, and the slow library was timed at 100 C only.
      - minor
-     - The README's results table is written by doc/results_table.py from the run's reports. Each note names the run that showed its failure, or says that it was not kept. The crossings are claimed for the benches that ran there. The build no longer rewrites the generated files, which a test compares with a fresh generation made apart. ``make`` draws its curve into build/, and ``make curves`` redraws the committed ones with the run's name in their titles, the layout plot included. trim_step takes each step's magnitude, and the own row trim_wrong_steps counts steps that fail to lower the leg. requirements.txt pins every version.
-     - ``tests/test_results_table.py``, ``tests/test_benches.py::test_generated_netlists_are_current``. With trim bits 0 and 3 swapped in the trim_leg deck, ``sim trim_leg tt`` printed trim_wrong_steps = 7 and a step of 0.98 %, both rows failing (a scratch edit, not kept).
+     - The README's results table is written by doc/results_table.py from the run's reports. Each note names the run that showed its failure, or says that it was not kept. The crossings are claimed for the benches that ran there. The build no longer rewrites the generated files, which a test compares with a fresh generation made apart. ``make`` draws its curve into build/, and ``make curves`` redraws the committed ones with the run's name in their titles, the layout plot included. trim_step takes each step's magnitude, and the own row trim_wrong_steps counts steps that fail to lower the leg. The flow times the slow library at -40 C beside 100 C, and each slow logic row takes the worse of the two. The shifter's fs and sf figures come from the corners fs_cold and sf_hot of benches/crossings.toml. requirements.txt pins every version.
+     - ``tests/test_results_table.py``, ``tests/test_benches.py::test_generated_netlists_are_current``, ``tests/test_logic_flow.py``, and ``make crossings`` (doc/crossings.md). With trim bits 0 and 3 swapped in the trim_leg deck, ``sim trim_leg tt`` printed trim_wrong_steps = 7 and a step of 0.98 %, both rows failing (a scratch edit, not kept).
+   * - B2
+     - The 12-bit supply-rejection goal of 38 dB fails at full scale, and a shield alone cannot fix it, since about 210 fF of switch gates couple vdd into the summing node at code 4095.
+     - serious
+     - The gate rail of row 2 takes the gates off vdd. With it the op-amp's own supply path sets the floor (39.8 dB at ss_hot, code 1023, in a debugging deck), so more margin must come from the op-amp.
+     - Row supply_rejection_12bit at every corner on the 10-bit product (README results table). The 12-bit product has no bench yet.
+   * - B4
+     - The kit gives a fully-on g5v0d10v5 negative or low channel thermal noise, so a noise row could pass falsely.
+     - serious
+     - The noise bench gives every device in triode the channel noise 4kT gds by hand (a resistor of 1/gds in parallel with a noiseless one of -1/gds) and leaves the kit's term out (doc/notes/noise-switch-kit.md). It fails when a group's share is negative or not finite, or when the groups do not add up to the simulator's total.
+     - The bench's known answers at every corner: one res_high_po unit against 4kTR (1.0000 at tt) and one on-switch at its leg current against 4kT Re(Z) (1.151 by hand against 0.511 from the kit at tt, ``sim noise tt`` on commit e1066aa). tests/test_noise.py checks the measurement code with known spectra.
