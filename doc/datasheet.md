@@ -84,7 +84,7 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Lowest dvdd at which a shifter flips | vdd 3.6 V at every corner | at most 1.45 V (P) |
 | Shifter delay, rising / falling | corner's dvdd, vdd 3.6 V | reported (P) |
 | Supply rejection, vdd to out | DC to 1 MHz, codes 0, 512 and 1023 | at least 26 dB (P), goal 38 dB (P) |
-| Output noise, 1 Hz to 1 MHz | codes 0, 512 and 1023, 10 pF | at most 244 uV rms (P), goal 61 uV rms (P) |
+| Output noise, 1 Hz to 1 MHz | codes 0, 512 and 1023, 10 pF, channel noise of devices in triode set to 4kT gds | at most 244 uV rms (P), goal 61 uV rms (P) |
 | Settling within 0.5 LSB | 0 to 1023, 1023 to 0, 511 to 512 and 512 to 511 through the decoder, 10 pF | at most 2 us (P) |
 | Glitch impulse at the major carry | 511 to 512 and 512 to 511, 10 pF | goal 100 pV s (P) |
 | Gate rail droop | full-scale step either way | reported (P) |
@@ -127,6 +127,18 @@ Loop gain at code 0 (feedback factor 1) and code 1023 (about 0.5) at each corner
 ![Leg resistance against trim code](trim_leg.png)
 
 Thermometer leg 1 against its trim code at each corner. The trim moves the leg by 0.07 to 0.09 % a step, nearly the same at every corner, while the absolute value follows the poly corner.
+
+![Supply rejection against frequency](supply_rejection.png)
+
+Rejection from vdd to out at codes 0, 512 and 1023 at each corner. It is highest at DC, where the loop gain holds the output, and falls with the loop gain above about 1 kHz. Full scale is the worst code, since the most switches then conduct into the summing node. The gate rail keeps their gates off vdd above its 60 kHz corner, so what is left near 1 MHz is mostly the op-amp's own supply path (doc/notes/supply-rejection-gate-rail.md). The solid black line is the 26 dB limit and the dashed one the 38 dB goal.
+
+![Output noise density](noise.png)
+
+Noise density at out at code 512 at each corner, and at tt the shares of the op-amp, the feedback resistor and the ladder. The op-amp's flicker noise dominates up to about 10 kHz and the op-amp remains the largest share of the integral from 1 Hz to 1 MHz. The kit gives a fully-on g5v0d10v5 device a wrong channel noise (about half of 4kT gds at tt, and negative at ff_cold), so the noise bench sets the channel noise of every device in triode to 4kT gds by hand and leaves the kit's own term out (doc/notes/noise-switch-kit.md). The switches then carry under 1 % of the output noise at every corner.
+
+![Code steps](steps.png)
+
+Out less its final value after the steps from 0 to 1023 and back (above) and from 511 to 512 and back (below), into 10 pF at each corner. The full-scale steps slew and then settle within 1 us. At the major carry the switch pairs of the thermometer legs and of the binary bits do not change at the same moment, and the glitch impulse stays above the 100 pV s goal at ss_hot (doc/notes/steps-carry-glitch.md).
 
 ![Transfer curve and INL at tt](ramp_tt.png)
 
