@@ -277,6 +277,15 @@ def trim_leg(run, title, out):
     save(figure, "trim_leg.png", out, title)
 
 
+def finish_spectrum(figure, axis, label, heading, kinds, title, out, name):
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel(label)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="upper right", fontsize=7)
+    axis.set_title(f"{heading}\n{blocks_label(kinds)}, {title}", fontsize=9)
+    save(figure, name, out, title)
+
+
 REJECTION_CODES = [0, 512, 1023]
 REJECTION_STYLES = ["-", "--", ":"]
 
@@ -293,13 +302,8 @@ def supply_rejection(run, title, out):
                           label=corner if code == 0 else None)
     axis.axhline(26, color="black", linewidth=0.8)
     axis.axhline(38, color="black", linewidth=0.8, linestyle="--")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("rejection, vdd to out (dB)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="upper right", fontsize=7)
-    axis.set_title(f"Supply rejection, solid at code 0, dashed at 512, dotted at 1023\n{blocks_label(kinds)}, {title}",
-                   fontsize=9)
-    save(figure, "supply_rejection.png", out, title)
+    finish_spectrum(figure, axis, "rejection, vdd to out (dB)",
+                    "Supply rejection, solid at code 0, dashed at 512, dotted at 1023", kinds, title, out, "supply_rejection.png")
 
 
 NOISE_GROUPS = ["opamp", "feedback", "ladder"]
@@ -334,13 +338,8 @@ def noise_density(run, title, out):
                     raise PlotError(f"{bench / corner}/noise_density_512.txt has no column for {group}")
                 axis.loglog(frequency, np.sqrt(found[group]) * 1e9, style, color="grey", linewidth=0.8,
                             label=f"{group}, {corner}")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("noise at out (nV/sqrt(Hz))")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="upper right", fontsize=7)
-    axis.set_title(f"Output noise density at code 512, triode channel noise set to 4kT gds\n{blocks_label(kinds)}, {title}",
-                   fontsize=9)
-    save(figure, "noise.png", out, title)
+    finish_spectrum(figure, axis, "noise at out (nV/sqrt(Hz))",
+                    "Output noise density at code 512, triode channel noise set to 4kT gds", kinds, title, out, "noise.png")
 
 
 STEP_EDGES = re.compile(r"^#\s*pin edges \(s\):(?P<edges>.*)$")

@@ -1,4 +1,3 @@
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -8,16 +7,10 @@ import pytest
 
 from dac import deck, extract, flow, spice
 from dac.metrics import MeasurementError
+from bench_scripts import load
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB = 1.0 / 1024
-
-
-def load(path):
-    spec = importlib.util.spec_from_file_location(Path(path).stem + "_module", ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def printed(capsys):

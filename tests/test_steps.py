@@ -1,4 +1,3 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -6,16 +5,10 @@ import pytest
 
 from dac.metrics import MeasurementError
 from dac.waveform import excursion, glitch_impulse, largest_deviation, window
+from bench_scripts import load
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB = 1 / 1024
-
-
-def load(path):
-    spec = importlib.util.spec_from_file_location(Path(path).stem + "_module", ROOT / path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 steps = load("benches/steps.py")

@@ -115,7 +115,7 @@ The project needs ngspice, OpenVAF, Magic, Netgen, KLayout, Icarus Verilog, Yosy
 | layout/ | dac_core.tcl, the Magic script that draws the ladder core into build/layout |
 | model/ | the Verilog-A network model, as a static view and a pin-driven view sharing one network |
 | dac/ | measurement, trim search, model extraction and sweeps in Python |
-| benches/ | ngspice decks and their post scripts, the command benches (linearity, agreement, model_pins, whole, logic_bench, logic_flow), the register testbench and the gate-level netlist writer |
+| benches/ | ngspice decks and their post scripts, the command benches (linearity, agreement, model_pins, whole, whole_step, noise, logic_bench, logic_flow), the register testbench and the gate-level netlist writer |
 | signoff/ | dac.toml (the whole DAC), dac_core.toml (the drawn core: DRC, LVS and its trim rows), the locked limits dac.limits.toml, and pending |
 | tests/ | pytest tests of the measurement code, the layout's extraction and the logic bench, cases in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, curves and their scripts, design review table, crossings, notes on design failures |
