@@ -207,7 +207,7 @@ These cases come from a reading of the signed-off circuits, layout, extracted ne
      - The whole-circuit bench's pass rested on the time step. At fs, -40 C, vdd 3.6 V, dvdd 1.98 V it loaded no code (code error 1021.9 LSB, 62 load errors), and one dfrtp_1 alone missed a 10 ns clock pulse there and at sf, 125 C, with gear at the default maximum step.
      - serious
      - The kit's latch nodes hold a few fC, below the step control's charge floor, so nothing but the maximum step and the breakpoints bounds a step across a clock edge (doc/notes/whole-flop-time-step.md). The clock source of the whole bench carries a breakpoint every 0.5 ns from each clock edge to 2 ns past it. The own bench whole_step loads the same codes and trims into the registers and shifters alone, at the bench's step bounds and with both divided by ten, and its row counts the outputs that differ (at most 0).
-     - Row whole_step at every corner (README results table). WHOLE_CROSSINGS
+     - Row whole_step at every corner (README results table). ``make crossings`` on commit 0bd4fc9 (doc/crossings.md): at fs_cold and sf_hot the whole bench loaded every code and trim (whole_code 0.0327 and 0.0257 LSB, no wrong output) and whole_step found no difference.
    * - 2
      - Supply rejection was unmeasured. At tt, code 512, on the extracted core it was 39 dB at 1 MHz, because every conducting switch coupled its gate, held at vdd, into the summing node.
      - minor

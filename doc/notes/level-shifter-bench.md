@@ -8,4 +8,4 @@ The second fault was in the pass test of the dvdd sweep. In ngspice's control la
 
 ## Process corner of the hard case
 
-For the g5v0d10v5 devices, the kit's `fs` corner file slows the NMOS (vth0 +45 mV, u0 -5 %) and speeds the PMOS, the reverse of what its name suggests next to the thin-oxide devices. That is the worst case for a shifter whose pull-downs fight the cross-coupled loads. We first ran the bench at fs and sf, -40 C, from a configuration that was not kept. The corners fs_cold (-40 C) and sf_hot (125 C) of benches/crossings.toml now hold that case, and `make crossings` on commit 82cd333 gave 1.24 V for dvdd_min_v at fs_cold, the highest of any corner (1.18 V at ss_cold in CI), so the 1.45 V limit still keeps about 0.2 V for mismatch.
+For the g5v0d10v5 devices, the kit's `fs` corner file slows the NMOS (vth0 +45 mV, u0 -5 %) and speeds the PMOS, the reverse of what its name suggests next to the thin-oxide devices. That is the worst case for a shifter whose pull-downs fight the cross-coupled loads. We first ran the bench at fs and sf, -40 C, from a configuration that was not kept. The corners fs_cold (-40 C) and sf_hot (125 C) of benches/crossings.toml now hold that case, and `make crossings` on commit 0bd4fc9 gave 1.24 V for dvdd_min_v at fs_cold, the highest of any corner (1.18 V at ss_cold in CI), so the 1.45 V limit still keeps about 0.2 V for mismatch.

@@ -100,14 +100,14 @@ The decoder row was also run on main's circuits for comparison (`signoff sim sig
 | ff_cold | 3.127 V | 2.964 V | 3.54 ns | 3.56 ns |
 | ff_hot | 3.111 V | 2.986 V | 5.04 ns | 5.04 ns |
 
-The decoder bench was also run at the extra corners of doc/crossings.md with the fix (`signoff sim benches/crossings.toml decoder --corner ss_cold_3v6,ff_hot_3v0,ss_rc_low,ff_rc_high -j 2 --out build/glitch_after_crossings`). Only the decoder ran there, so the table in doc/crossings.md still holds the figures of its own run.
+The decoder bench was also run at the extra corners of doc/crossings.md with the fix (`signoff sim benches/crossings.toml decoder --corner ss_cold_3v6,ff_hot_3v0,ss_rc_low,ff_rc_high -j 2 --out build/glitch_after_crossings`). The column before the fix is from `make crossings` on commit 82cd333. doc/crossings.md holds the later run of commit 0bd4fc9 with the fix, which gave the same crossings as this one.
 
-| Corner | decoder_crossing, doc/crossings.md | decoder_crossing, fix |
+| Corner | decoder_crossing, commit 82cd333 | decoder_crossing, fix |
 |---|---|---|
-| ss_cold_3v6 | 3.264 V | 2.992 V |
-| ff_hot_3v0 | 2.812 V | 2.497 V |
-| ss_rc_low | 3.041 V | 2.752 V |
-| ff_rc_high | 3.039 V | 2.740 V |
+| ss_cold_3v6 | 3.189 V | 2.992 V |
+| ff_hot_3v0 | 2.622 V | 2.497 V |
+| ss_rc_low | 2.925 V | 2.752 V |
+| ff_rc_high | 2.865 V | 2.740 V |
 
 The row is met everywhere, but ff_hot_3v0 keeps only 0.097 V of margin, so a smaller xsum_pa than w = 2 should not be tried without a stronger pair pull-down.
 

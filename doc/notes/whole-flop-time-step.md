@@ -36,8 +36,8 @@ We kept gear. A lower chgtol would also work, but in one trial at fs_cold, on a 
 
 | Run | whole_code | whole_loads | Transient |
 |---|---|---|---|
-| `make crossings` on commit 82cd333, whole at fs_cold | 0.0368 LSB | 0 | 98 s |
-| the same, at sf_hot | 0.0288 LSB | 0 | 87 s |
+| `make crossings` on commit 0bd4fc9, whole at fs_cold | 0.0327 LSB | 0 | 122 s |
+| the same, at sf_hot | 0.0257 LSB | 0 | 113 s |
 
 Before the gate rail, a run of the same deck (not kept) gave 0.0003 and 0.0005 LSB. We take the few hundredths of an LSB now to be the gate rail still recovering from a load's droop at the check, as the rail_droop bench shows an output drift of the same size (doc/notes/supply-rejection-gate-rail.md), but we did not separate the two.
 
@@ -47,5 +47,5 @@ The bench whole_step loads the same codes and trims into the registers and the 3
 
 | Run | whole_step | Own run | Finer run |
 |---|---|---|---|
-| `make crossings` on commit 82cd333, whole_step at fs_cold | 0 | 48 s | 235 s |
-| the same, at sf_hot | 0 | 41 s | 224 s |
+| `make crossings` on commit 0bd4fc9, whole_step at fs_cold | 0 | 54 s | 252 s |
+| the same, at sf_hot | 0 | 56 s | 255 s |
