@@ -63,9 +63,16 @@ main: setup model logic layout
 pytest: setup model logic layout build/extracted/dac_core.spice
 	$(PYTHON) -m pytest -q tests
 
+# The drawn core's configuration needs one core for about a minute, so it runs beside the DAC's
+# instead of after it. Its log follows the DAC's, and either verdict's failure fails the target.
 signoff: setup model logic layout
-	$(SIGNOFF) run signoff/dac.toml
-	$(SIGNOFF) run signoff/dac_core.toml
+	mkdir -p build
+	status=0; \
+	$(SIGNOFF) run signoff/dac_core.toml > build/signoff_dac_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run signoff/dac.toml || status=$$?; \
+	wait $$core || status=$$?; \
+	cat build/signoff_dac_core.log; \
+	exit $$status
 
 test: pytest signoff
 

@@ -107,7 +107,8 @@ def steps():
     lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     lines += ["+ )", "rgrid grid 0 1k"]
     lines += ["", f".tran 1n {end:g} 0 2n", "",
-              ".control", "save out xdut.sum vcm", "set wr_singlescale", "run", "wrdata steps.txt v(out) v(xdut.sum) v(vcm)",
+              ".control", "save out xdut.sum vcm xdut.xloop.vgate", "set wr_singlescale", "run",
+              "wrdata steps.txt v(out) v(xdut.sum) v(vcm) v(xdut.xloop.vgate)",
               ".endc", ".end"]
     return lines
 

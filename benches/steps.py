@@ -1,4 +1,4 @@
-"""Settling, glitch impulse and excursions of benches/steps.sp: full scale and the major carry, both ways."""
+"""Settling, glitch impulse, excursions and gate-rail droop of benches/steps.sp: full scale and the major carry, both ways."""
 
 import os
 import sys
@@ -17,6 +17,12 @@ HALF_BAND = 0.5 * LSB
 # The glitch impulse is taken over the first microsecond after the code pins move, which holds
 # the whole glitch and the settling of a one-LSB step.
 GLITCH_WINDOW = 1e-6
+# The rail's droop is judged on the full-scale steps, where every switch pair changes. The output's
+# drift from 2 us after such a step to the end of its hold is the droop's own effect, since the
+# loop has settled by then.
+DROOP_STEPS = ("rise_full", "fall_full")
+DRIFT_FROM = 2e-6
+DRIFT_BEFORE_END = 10e-9
 NAMES = {(0, 1023): "rise_full", (1023, 0): "fall_full", (0, 511): "rise_mid", (511, 512): "rise_carry",
          (512, 511): "fall_carry"}
 
@@ -31,10 +37,15 @@ def step_table():
     return rows
 
 
-def measure(time, out, summing, vcm):
+def measure(time, out, summing, vcm, rail):
     """{figure: value} of every step."""
     figures = {}
     for name, start, stop, _, _ in step_table():
+        if name in DROOP_STEPS:
+            during = (time >= start) & (time < stop)
+            figures[f"droop_mv_{name}"] = (float(np.interp(start, time, rail)) - float(np.min(rail[during]))) * 1e3
+            drift = np.interp([start + DRIFT_FROM, stop - DRIFT_BEFORE_END], time, out)
+            figures[f"drift_lsb_{name}"] = (drift[1] - drift[0]) / LSB
         initial = float(np.interp(start, time, out))
         last = time < stop
         final = float(out[last][-1])
@@ -46,18 +57,19 @@ def measure(time, out, summing, vcm):
         figures[f"sum_peak_mv_{name}"] = largest_deviation(time, summing, vcm, start, stop) * 1e3
         figures[f"final_v_{name}"] = final
     figures["glitch_carry_pvs"] = max(abs(figures["glitch_pvs_rise_carry"]), abs(figures["glitch_pvs_fall_carry"]))
+    figures["droop_mv"] = max(figures[f"droop_mv_{name}"] for name in DROOP_STEPS)
     return figures
 
 
 def main(folder):
-    table = read_columns(folder / "steps.txt", 4)
-    time, out, summing, vcm = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
-    figures = measure(time, out, summing, vcm)
+    table = read_columns(folder / "steps.txt", 5)
+    time, out, summing, vcm, rail = (table[:, column] for column in range(5))
+    figures = measure(time, out, summing, vcm, rail)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if not name.startswith("final") else f"{name} = {value:.6f}")
     edges = " ".join(f"{name} {start:g}" for name, start, _, _, _ in step_table())
     np.savetxt(folder / "steps_waveforms.txt", table, fmt="%.9e",
-               header=f"time_s out_v sum_v vcm_v\npin edges (s): {edges}")
+               header=f"time_s out_v sum_v vcm_v vgate_v\npin edges (s): {edges}")
 
 
 if __name__ == "__main__":

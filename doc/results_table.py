@@ -28,7 +28,6 @@ SOURCES = {
     "steps": "transistors, extracted core",
     "noise": "transistors, extracted core",
     "supply_rejection": "transistors, extracted core",
-    "rail_droop": "transistors, extracted core",
     "decoder": "shifters and decoder, schematic",
     "level_shifter": "shifter, schematic",
     "whole": "transistors, extracted core, registers on sky130hd cells",

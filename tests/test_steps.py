@@ -83,7 +83,7 @@ def synthetic_record(tau=50e-9, kick=0.0):
 
 def test_step_figures_of_first_order_steps():
     time, out = synthetic_record()
-    figures = steps.measure(time, out, np.full(len(time), 1.4), np.full(len(time), 1.4))
+    figures = steps.measure(time, out, np.full(len(time), 1.4), np.full(len(time), 1.4), np.full(len(time), 3.3))
     for name, steps_taken in (("rise_full", 1023), ("fall_full", 1023), ("rise_mid", 511), ("rise_carry", 1), ("fall_carry", 1)):
         expected = (5e-9 + 50e-9 * np.log(steps_taken / 0.5)) * 1e6
         assert figures[f"settle_us_{name}"] == pytest.approx(expected, abs=2e-3)
@@ -96,9 +96,48 @@ def test_step_figures_of_first_order_steps():
 
 def test_carry_kick_shows_above_and_in_the_impulse():
     time, out = synthetic_record(kick=5 * LSB)
-    figures = steps.measure(time, out, np.full(len(time), 1.4), np.full(len(time), 1.4))
+    figures = steps.measure(time, out, np.full(len(time), 1.4), np.full(len(time), 1.4), np.full(len(time), 3.3))
     assert figures["above_lsb_rise_carry"] == pytest.approx(4.0, abs=0.1)
     assert figures["glitch_pvs_rise_carry"] > 0
+
+
+def rail_record(time, dips):
+    """A 3.3 V rail that drops by each {step name: depth} at its pin edge and recovers with 2.6 us."""
+    rail = np.full(len(time), 3.3)
+    for name, start, _, _, _ in steps.step_table():
+        after = time >= start + 5e-9
+        rail[after] -= dips.get(name, 0.0) * np.exp(-(time[after] - start - 5e-9) / 2.6e-6)
+    return rail
+
+
+@pytest.mark.parametrize("rise, fall", [(0.078, 0.072), (0.055, 0.109)])
+def test_droop_of_each_full_step_and_the_larger_in_both_orders(rise, fall):
+    time, out = synthetic_record()
+    rail = rail_record(time, {"rise_full": rise, "fall_full": fall, "rise_carry": 0.5})
+    figures = steps.measure(time, out, np.full(len(time), 1.4), np.full(len(time), 1.4), rail)
+    # the fall starts while the rail still recovers from the rise, so its depth is read from there
+    assert figures["droop_mv_rise_full"] == pytest.approx(rise * 1e3, rel=1e-3)
+    assert figures["droop_mv_fall_full"] == pytest.approx(fall * 1e3, rel=1e-3)
+    assert figures["droop_mv"] == pytest.approx(max(rise, fall) * 1e3, rel=1e-3)
+
+
+def test_drift_after_a_full_step_keeps_its_sign():
+    time, out = synthetic_record()
+    _, start, stop, _, _ = steps.step_table()[0]
+    late = (time > start + 1e-6) & (time < stop)
+    out[late] += 0.02 * LSB * (time[late] - start - 1e-6) / (stop - start - 1e-6)
+    figures = steps.measure(time, out, np.full(len(time), 1.4), np.full(len(time), 1.4), np.full(len(time), 3.3))
+    expected = 0.02 * (stop - 10e-9 - start - 2e-6) / (stop - start - 1e-6)
+    assert figures["drift_lsb_rise_full"] == pytest.approx(expected, rel=1e-2)
+    assert figures["drift_lsb_fall_full"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_record_without_the_rail_fails(tmp_path):
+    time, out = synthetic_record()
+    flat = np.full(len(time), 1.4)
+    np.savetxt(tmp_path / "steps.txt", np.column_stack([time, out, flat, flat]))
+    with pytest.raises(MeasurementError):
+        steps.main(tmp_path)
 
 
 def test_missing_record_fails(tmp_path):

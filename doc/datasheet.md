@@ -41,7 +41,7 @@ While rst_n is low the code is 0 and every trim is 7, with or without a clock. r
 
 The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 84 cells: 17 flops with reset, 21 with set for the trim bits at 1, 38 multiplexers, 7 decode gates and a buffer. Routed, with its port buffers and taps, it is 213 cells with 2380 um2 of cell area on a die of 3977 um2 (logic_flow bench, CI run of commit f775889).
 
-Each switch pair is driven by a make-before-break driver in the decoder, whose high level is the gate rail vgate rather than vdd. The rail is vdd through 132 kOhm of res_high_po into 20 pF of MIM capacitance, a corner near 60 kHz, and the eight always-on feedback switches take their gates from it too. Every switch that conducts couples its gate into the summing node, so without the rail vdd ripple near 1 MHz reached the output about 37 dB down. A full-scale code change draws about 1.6 pC from the rail, and the rail_droop bench reports how far it sags (doc/notes/supply-rejection-gate-rail.md). It recovers with a 2.6 us time constant, and the settling rows of the steps bench run with the rail in place.
+Each switch pair is driven by a make-before-break driver in the decoder, whose high level is the gate rail vgate rather than vdd. The rail is vdd through 132 kOhm of res_high_po into 20 pF of MIM capacitance, a corner near 60 kHz, and the eight always-on feedback switches take their gates from it too. Every switch that conducts couples its gate into the summing node, so without the rail vdd ripple near 1 MHz reached the output about 37 dB down. A full-scale code change draws about 1.6 pC from the rail, and the steps bench reports how far it sags (doc/notes/supply-rejection-gate-rail.md). It recovers with a 2.6 us time constant, and the settling rows of the steps bench run with the rail in place.
 
 A shifter is eight MOS: an input inverter on dvdd, a cross-coupled g5v0d10v5 stage and an output inverter on vdd. It draws no static current in either state or during power-up in either supply order.
 

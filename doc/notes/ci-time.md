@@ -11,3 +11,17 @@ Each of the 38 shifters is a latch in every transistor deck, and each deck becam
 ## Fix
 
 The trim deck now takes its outputs from two DC sweeps of index sources, which gives the same outputs within 12 nV and takes about a third less time. The binary-leg fault is judged on dnl_trimmed_60, 60 samples at tt. The fault moves that row by 47 LSB, as it moves dnl_trimmed. The CI run of commit f775889 took 32 minutes, still 2 minutes over the aim. The 140 linearity runs are most of what is left. By our estimate, moving the 40 extra samples of the 60-sample rows to a make target would take about 3 minutes off. We keep them in CI, because they show the offset tail that the 20 locked samples miss.
+
+# CI time with the integration benches
+
+## What failed
+
+The first clean-clone CI run with the integration benches (commit f29bad3, empty HOME, 8 cores) ended in SIGNOFF PASS on both configurations but took 32 min 17 s. Set-up and the Python tests took 80 s, the spec group of dac.toml 1679 s, its three planted faults 99 s and dac_core.toml 78 s. The binary-leg fault, now judged on one nominal linearity run at tt, took the faults from 783 s to 99 s, but the new benches added about 3400 s of simulation: whole_step 1464 s over its five corners, steps 792 s, rail_droop 652 s and noise 425 s.
+
+## Cause
+
+Three things. The rail_droop deck stepped the code 0 to 1023 and back under a 1 ns maximum step for 9 us, which the steps bench already does with breakpoints only where the switches move. signoff starts the mismatch benches first and the rest in the order of signoff/dac.toml, where the new, longest benches came last, so for the last 200 s of the spec group only four to six of the eight workers were busy. And dac_core.toml ran after dac.toml, on one core.
+
+## Fix
+
+The steps bench saves the gate rail and prints its droop (doc/notes/supply-rejection-gate-rail.md), and the rail_droop deck is gone. The longest benches (ramp, whole, whole_step, steps, noise, supply_rejection) come first in signoff/dac.toml. `make signoff` runs dac_core.toml beside dac.toml and prints its log after the DAC's.

@@ -78,3 +78,7 @@ From `signoff sim signoff/dac.toml supply_rejection rail_droop --corner tt,ss_co
 | ff_hot | 52.4 dB | 46.5 dB | 40.5 dB |
 
 The DC figures did not change (109.6, 97.4 and 86.7 dB at tt). The worst case is now code 1023 at ss_hot, 1.4 dB above the 38 dB stretch row, where the op-amp's own supply path alone gives 39.8 dB. A stiffer rail cannot help there, so more margin for the 12-bit mode has to come from the op-amp.
+
+## The droop's figure and the time step
+
+The rail_droop bench ran under a 1 ns maximum step, which made it the slowest deck of CI after the guard of the whole bench. Its steps are the full-scale steps of the steps bench, which already holds the time step to 0.1 ns for 30 ns after each pin edge, so the steps bench now saves the rail and prints its droop on both full-scale steps, and the rail_droop deck is gone. The droop's figure depends on the step at each edge. At tt the larger droop read 84.1 mV under a 10 ns maximum step (a hand edit of the deck, not kept), 76.1 mV under 1 ns (the CI run of commit f29bad3) and 69.1 mV with the steps bench's breakpoints (`signoff sim signoff/dac.toml steps --corner tt,ff_hot -j 2`, 86.4 mV at ff_hot), so the figures in the tables above, taken under 1 ns, read about 10 % high. The steps bench prints the output's drift from 2 us after each full-scale step to the end of its 3 us hold as drift_lsb_rise_full and drift_lsb_fall_full (0.009 and 0.007 LSB at tt).

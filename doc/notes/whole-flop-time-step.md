@@ -39,7 +39,7 @@ We kept gear. A lower chgtol would also work, but in one trial at fs_cold, on a 
 | `make crossings` on commit 0bd4fc9, whole at fs_cold | 0.0327 LSB | 0 | 122 s |
 | the same, at sf_hot | 0.0257 LSB | 0 | 113 s |
 
-Before the gate rail, a run of the same deck (not kept) gave 0.0003 and 0.0005 LSB. We take the few hundredths of an LSB now to be the gate rail still recovering from a load's droop at the check, as the rail_droop bench shows an output drift of the same size (doc/notes/supply-rejection-gate-rail.md), but we did not separate the two.
+Before the gate rail, a run of the same deck (not kept) gave 0.0003 and 0.0005 LSB. We take the few hundredths of an LSB now to be the gate rail still recovering from a load's droop at the check, as the gate-rail runs showed an output drift of the same size (doc/notes/supply-rejection-gate-rail.md), but we did not separate the two.
 
 ## Guard
 
