@@ -36,8 +36,11 @@ SOURCES = {
     "logic_flow": "routed logic on sky130hd",
 }
 
-ITEM = re.compile(r"^(?P<value>[-+0-9.eE]+|nan|inf)(?: (?P<unit>[^\s(]+))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+?)"
-                  r"(?:; (?P<count>\d+) values from (?P<low>\S+) to (?P<high>\S+))?$")
+ITEM = re.compile(r"^(?P<value>[-+0-9.eE]+|nan|inf)(?: (?P<unit>[^(]+?))? \((?P<limit>[^)]*)\) at (?P<where>[^;]+?)"
+                  r"(?:; (?P<count>\d+) values from (?P<low>\S+) to (?P<high>[^\s,]+)(?:, (?P<outside>\d+) outside)?)?$")
+# A stretch row is a goal, printed among the notes of the spec check and gating nothing
+STRETCH = re.compile(r"^stretch row (?P<name>\w+), (?P<status>met|missed|measured)(?: on the [^:]+)?: (?P<text>.*)$")
+GOAL_STATUS = {"met": "goal met", "missed": "goal missed", "measured": "reported"}
 SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<sample>\d+)$")
 
 
@@ -115,33 +118,41 @@ def table_rows(run, config, label="", alone=False):
         items = report["checks"]["spec"]["items"]
     except (KeyError, TypeError) as error:
         raise TableError(f"{run}/report.json has no spec check") from error
+    entries = [(item["name"], item["text"], item["status"], False) for item in items if item["name"] != "corners"]
+    for note in report["checks"]["spec"].get("notes", []):
+        match = STRETCH.match(note) if isinstance(note, str) else None
+        if match:
+            entries.append((match["name"], match["text"], GOAL_STATUS[match["status"]], True))
+        elif isinstance(note, str) and note.startswith("stretch row"):
+            raise TableError(f"cannot read the note {note!r}")
     lines = []
-    for item in items:
-        if item["name"] == "corners":
-            continue
-        if item["name"] not in rows:
-            raise TableError(f"{run}/report.json names a row {item['name']!r} that {config} does not have")
-        figure, locked = rows[item["name"]]
+    for row, text, status, goal in entries:
+        if row not in rows:
+            raise TableError(f"{run}/report.json names a row {row!r} that {config} does not have")
+        figure, locked = rows[row]
         bench = figure.split(".")[0]
         source = "extracted core alone" if alone else SOURCES.get(bench)
         if source is None:
             raise TableError(f"no source is known for the bench {bench}")
-        parsed = parse_item(item["text"])
+        parsed = parse_item(text)
         unit = f" {parsed['unit']}" if parsed["unit"] else ""
-        worst = f"{parsed['value']}{unit}"
-        if parsed["limit"] == "no limit" and parsed["count"]:
-            worst = f"{parsed['low']} to {parsed['high']}{unit}"
-        at_tt = typical(values, item["name"])
+        ranged = parsed["limit"] == "no limit" and parsed["count"]
+        worst = f"{parsed['low']} to {parsed['high']}{unit}" if ranged else f"{parsed['value']}{unit}"
+        at_tt = typical(values, row)
         if at_tt is None:
             tt_text = ""
         elif at_tt[1] > 1:
             tt_text = f"{at_tt[0]:.4g}{unit} (median of {at_tt[1]})"
         else:
             tt_text = f"{at_tt[0]:.4g}{unit}"
-        name = item["name"] + ("" if locked else " (own)") + label
-        where = "" if parsed["limit"] == "no limit" and parsed["count"] else parsed["where"]
-        limit = parsed["limit"] if parsed["limit"] == "no limit" else parsed["limit"] + unit
-        lines.append(f"| {name} | {limit} | {worst} | {where} | {tt_text} | {source} | {item['status']} |")
+        marks = ([] if locked else ["own"]) + (["goal"] if goal and parsed["limit"] != "no limit" else [])
+        name = row + (f" ({', '.join(marks)})" if marks else "") + label
+        where = "" if ranged else parsed["where"]
+        if parsed["limit"] == "no limit":
+            limit = "reported"
+        else:
+            limit = parsed["limit"] + unit
+        lines.append(f"| {name} | {limit} | {worst} | {where} | {tt_text} | {source} | {status} |")
     return lines
 
 

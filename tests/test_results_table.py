@@ -30,7 +30,7 @@ def test_rows_carry_the_worst_figure_and_the_typical_value():
 
 
 def test_a_reported_row_gives_its_range_and_is_marked_as_our_own():
-    assert lines(CASES / "results_run")[2] == "| decoder_delay (own) | no limit | 3.537 to 7.136 ns |  | 4.92 ns | shifters and decoder, schematic | pass |"
+    assert lines(CASES / "results_run")[2] == "| decoder_delay (own) | reported | 3.537 to 7.136 ns |  | 4.92 ns | shifters and decoder, schematic | pass |"
 
 
 def copy_run(tmp_path):
@@ -71,3 +71,38 @@ def test_the_table_replaces_only_the_marked_part():
     assert results_table.replace_table(text, "new") == "before\nnew\nafter\n"
     with pytest.raises(results_table.TableError):
         results_table.replace_table("no markers\n", "new")
+
+
+@pytest.mark.parametrize("text, unit", [
+    ("38.011 uV rms (at most 244) at ss_hot; 5 values from 25.244 to 38.011", "uV rms"),
+    ("150.1028 pV s (at most 100) at ss_hot; 5 values from 37.545 to 150.1", "pV s"),
+    ("0 (at most 0) at tt", None),
+])
+def test_units_of_one_or_two_words_are_read(text, unit):
+    parsed = results_table.parse_item(text)
+    assert parsed["unit"] == unit
+    assert parsed["where"] == ("tt" if unit is None else "ss_hot")
+
+
+def with_notes(tmp_path, notes):
+    run = copy_run(tmp_path)
+    report = json.loads((run / "report.json").read_text())
+    report["checks"]["spec"]["notes"] = notes
+    (run / "report.json").write_text(json.dumps(report))
+    return run
+
+
+def test_stretch_rows_come_from_the_notes_as_goals(tmp_path):
+    run = with_notes(tmp_path, [
+        "mismatch was not simulated",
+        "stretch row settling, missed on the schematic: 2.5 us (at most 2) at ss_hot; 5 values from 0.43 to 2.5, 1 outside",
+        "stretch row decoder_delay, measured on the schematic: 7.136 ns (no limit) at ss_cold; 5 values from 3.537 to 7.136",
+    ])
+    found = lines(run)
+    assert found[-2] == "| settling (goal) | at most 2 us | 2.5 us | ss_hot | 0.435 us | transistors, extracted core | goal missed |"
+    assert found[-1] == "| decoder_delay (own) | reported | 3.537 to 7.136 ns |  | 4.92 ns | shifters and decoder, schematic | reported |"
+
+
+def test_garbled_stretch_note_fails(tmp_path):
+    with pytest.raises(results_table.TableError):
+        lines(with_notes(tmp_path, ["stretch row settling, missed somewhere"]))
