@@ -2,7 +2,7 @@
 .include ../circuits/dac10.spice
 .include fixture.spice
 .include fixture_trim.spice
-.option reltol=1e-6 vntol=1e-9 abstol=1e-13
+.option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu
 
 xdut vdd dvdd 0 vref vcm vret ibias out
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
