@@ -130,7 +130,7 @@ Thermometer leg 1 against its trim code at each corner. The trim moves the leg b
 
 ![Supply rejection against frequency](supply_rejection.png)
 
-Rejection from vdd to out at codes 0, 512 and 1023 at each corner. It is highest at DC, where the loop gain holds the output, and falls with the loop gain above about 1 kHz. Full scale is the worst code, since the most switches then conduct into the summing node. The gate rail keeps their gates off vdd above its 60 kHz corner, so what is left near 1 MHz is mostly the op-amp's own supply path (doc/notes/supply-rejection-gate-rail.md). The solid black line is the 26 dB limit and the dashed one the 38 dB goal.
+Rejection from vdd to out at codes 0, 512 and 1023 at each corner. It is highest at DC, where the loop gain holds the output, and falls with the loop gain from a few hundred hertz on. Full scale is the worst code, since the most switches then conduct into the summing node. The gate rail keeps their gates off vdd above its 60 kHz corner, so what is left near 1 MHz is mostly the op-amp's own supply path (doc/notes/supply-rejection-gate-rail.md). The solid black line is the 26 dB limit and the dashed one the 38 dB goal.
 
 ![Output noise density](noise.png)
 

@@ -29,3 +29,5 @@ The steps bench saves the gate rail and prints its droop (doc/notes/supply-rejec
 The CI run of commit a2b88cf with these changes took 30 min 8 s, still just over the aim: the spec group took 1630 s, because the runs themselves came out a few per cent slower than in the run before. The decks of the whole DAC on transistors that run DC analyses (the trim, parameter and all-code decks of the linearity, agreement, model_pins and whole benches, and the ramp) then moved from ngspice's default sparse solver to KLU. One trim deck took 16 s with KLU against 31 s without on the same machine, and its outputs moved by at most 13 nV (tt sample 3). The noise deck keeps the default solver, since KLU refuses .noise.
 
 KLU is not neutral for the trim search. At tt sample 1 the search picked code 7 for leg 7 where it had picked 6, and the sample's trimmed INL went from 0.197 to 0.161 LSB, with the untrimmed INL moving from 0.3133 to 0.3142 LSB (`signoff sim signoff/dac.toml linearity --corner tt --samples 2`, against the CI run of commit a2b88cf). So the measured outputs differ by more than the 13 nV of the sample above, within what reltol = 1e-6 allows, and the search's choice between two codes can rest on such a difference. Both choices are far inside the limits.
+
+With KLU, the clean-clone CI run of commit 36c91cd (empty HOME, 8 cores) took 27 min 43 s and ended in SIGNOFF PASS on both configurations. The spec group took 1474 s and the faults 101 s.
