@@ -389,8 +389,7 @@ def steps(run, title, out):
         for edge in (-0.5, 0.5):
             axis.axhline(edge, color="black", linewidth=0.6, linestyle=":")
         axis.grid(True, alpha=0.3)
-    upper.set_ylim(-8, 8)
-    lower.set_ylim(-8, 8)
+        axis.set_ylim(-8, 8)
     upper.set_ylabel("0 and 1023 (LSB)")
     lower.set_ylabel("511 and 512 (LSB)")
     lower.set_xlabel("time after the pin edge (us)")

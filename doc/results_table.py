@@ -120,11 +120,12 @@ def table_rows(run, config, label="", alone=False):
         raise TableError(f"{run}/report.json has no spec check") from error
     entries = [(item["name"], item["text"], item["status"], False) for item in items if item["name"] != "corners"]
     for note in report["checks"]["spec"].get("notes", []):
-        match = STRETCH.match(note) if isinstance(note, str) else None
-        if match:
-            entries.append((match["name"], match["text"], GOAL_STATUS[match["status"]], True))
-        elif isinstance(note, str) and note.startswith("stretch row"):
+        if not isinstance(note, str) or not note.startswith("stretch row"):
+            continue
+        match = STRETCH.match(note)
+        if not match:
             raise TableError(f"cannot read the note {note!r}")
+        entries.append((match["name"], match["text"], GOAL_STATUS[match["status"]], True))
     lines = []
     for row, text, status, goal in entries:
         if row not in rows:
