@@ -222,7 +222,7 @@ These cases come from a reading of the signed-off circuits, layout, extracted ne
      - Output noise was unmeasured.
      - minor
      - The own bench noise runs .noise at codes 0, 512 and 1023 and prints the density at 1 kHz and 100 kHz, the integral from 1 Hz to 1 MHz and each device group's share.
-     - Rows noise_integral (at most 244 uV rms) and noise_integral_stretch (61 uV rms) at every corner (README results table). At tt the integral was 17.4, 23.4 and 30.5 uV rms at codes 0, 512 and 1023, the op-amp 42 to 64 % of it and the feedback resistor most of the rest (``sim noise tt`` on commit e1066aa).
+     - Rows noise_integral (at most 244 uV rms) and noise_integral_stretch (61 uV rms) at every corner (README results table). At tt the integral was 17.4, 23.4 and 30.5 uV rms at codes 0, 512 and 1023, the op-amp 42 to 64 % of it and the feedback resistor most of the rest (``sim noise tt`` on commit e1066aa, extracted core).
    * - 6
      - The port table gave no source impedance, while each 10 Ohm on vref moves full scale by about 1 LSB and 10 Ohm on vret had raised trimmed INL from 0.146 to 0.289 LSB.
      - minor
@@ -242,4 +242,4 @@ These cases come from a reading of the signed-off circuits, layout, extracted ne
      - The kit gives a fully-on g5v0d10v5 negative or low channel thermal noise, so a noise row could pass falsely.
      - serious
      - The noise bench gives every device in triode the channel noise 4kT gds by hand (a resistor of 1/gds in parallel with a noiseless one of -1/gds) and leaves the kit's term out (doc/notes/noise-switch-kit.md). It fails when a group's share is negative or not finite, or when the groups do not add up to the simulator's total.
-     - The bench's known answers at every corner: one res_high_po unit against 4kTR (1.0000 at tt) and one on-switch at its leg current against 4kT Re(Z) (1.151 by hand against 0.511 from the kit at tt, ``sim noise tt`` on commit e1066aa). tests/test_noise.py checks the measurement code with known spectra.
+     - The bench's known answers at every corner: one res_high_po unit against 4kTR (1.0000 at tt) and one on-switch at its leg current against 4kT Re(Z) (1.151 by hand against 0.511 from the kit at tt, ``sim noise tt`` on commit e1066aa, extracted core). tests/test_noise.py checks the measurement code with known spectra.

@@ -41,7 +41,7 @@ While rst_n is low the code is 0 and every trim is 7, with or without a clock. r
 
 The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 84 cells: 17 flops with reset, 21 with set for the trim bits at 1, 38 multiplexers, 7 decode gates and a buffer. Routed, with its port buffers and taps, it is 213 cells with 2380 um2 of cell area on a die of 3977 um2 (logic_flow bench, CI run of commit f775889).
 
-Each switch pair is driven by a make-before-break driver in the decoder, whose high level is the gate rail vgate rather than vdd. The rail is vdd through 132 kOhm of res_high_po into 20 pF of MIM capacitance, a corner near 60 kHz, and the eight always-on feedback switches take their gates from it too. Every switch that conducts couples its gate into the summing node, so without the rail vdd ripple near 1 MHz reached the output about 37 dB down. A full-scale code change draws about 1.6 pC from the rail, and the steps bench reports how far it sags (doc/notes/supply-rejection-gate-rail.md). It recovers with a 2.6 us time constant, and the settling rows of the steps bench run with the rail in place.
+Each switch pair is driven by a make-before-break driver in the decoder, whose high level is the gate rail vgate rather than vdd. The rail is vdd through 132 kOhm of res_high_po into 20 pF of MIM capacitance, a corner near 60 kHz, and the eight always-on feedback switches take their gates from it too. Every switch that conducts couples its gate into the summing node, so without the rail vdd ripple near 1 MHz reached the output 36.8 to 37.9 dB down at full scale (supply_rejection bench at the five corners on commit 77cc522, extracted core). A full-scale code change draws about 1.6 pC from the rail, and the steps bench reports how far it sags (doc/notes/supply-rejection-gate-rail.md). It recovers with a 2.6 us time constant, and the settling rows of the steps bench run with the rail in place.
 
 A shifter is eight MOS: an input inverter on dvdd, a cross-coupled g5v0d10v5 stage and an output inverter on vdd. It draws no static current in either state or during power-up in either supply order.
 
@@ -134,7 +134,7 @@ Rejection from vdd to out at codes 0, 512 and 1023 at each corner. It is highest
 
 ![Output noise density](noise.png)
 
-Noise density at out at code 512 at each corner, and at tt the shares of the op-amp, the feedback resistor and the ladder. The op-amp's flicker noise dominates up to about 10 kHz and the op-amp remains the largest share of the integral from 1 Hz to 1 MHz. The kit gives a fully-on g5v0d10v5 device a wrong channel noise (about half of 4kT gds at tt, and negative at ff_cold), so the noise bench sets the channel noise of every device in triode to 4kT gds by hand and leaves the kit's own term out (doc/notes/noise-switch-kit.md). The switches then carry under 1 % of the output noise at every corner.
+Noise density at out at code 512 at each corner, and at tt the shares of the op-amp, the feedback resistor and the ladder. The op-amp's flicker noise dominates up to about 10 kHz and the op-amp remains the largest share of the integral from 1 Hz to 1 MHz. The kit gives a fully-on g5v0d10v5 device a wrong channel noise (0.51 times 4kT gds at tt and -0.52 times at ff_cold, the noise bench's switch_kit_ratio on the circuits of commit 82cd333, extracted core), so the noise bench sets the channel noise of every device in triode to 4kT gds by hand and leaves the kit's own term out (doc/notes/noise-switch-kit.md). The switches then carry under 1 % of the output noise at every corner.
 
 ![Code steps](steps.png)
 
