@@ -31,3 +31,5 @@ The CI run of commit a2b88cf with these changes took 30 min 8 s, still just over
 KLU is not neutral for the trim search. At tt sample 1 the search picked code 7 for leg 7 where it had picked 6, and the sample's trimmed INL went from 0.197 to 0.161 LSB, with the untrimmed INL moving from 0.3133 to 0.3142 LSB (`signoff sim signoff/dac.toml linearity --corner tt --samples 2`, against the CI run of commit a2b88cf). So the measured outputs differ by more than the 13 nV of the sample above, within what reltol = 1e-6 allows, and the search's choice between two codes can rest on such a difference. Both choices are far inside the limits.
 
 With KLU, the clean-clone CI run of commit 36c91cd (empty HOME, 8 cores) took 27 min 43 s and ended in SIGNOFF PASS on both configurations. The spec group took 1474 s and the faults 101 s.
+
+The last clean-clone run before submission, of commit 506f191 (which changes only two documentation scripts against 36c91cd), took 27 min 12 s and ended in SIGNOFF PASS on both configurations.
