@@ -243,3 +243,22 @@ These cases come from a reading of the signed-off circuits, layout, extracted ne
      - serious
      - The noise bench gives every device in triode the channel noise 4kT gds by hand (a resistor of 1/gds in parallel with a noiseless one of -1/gds) and leaves the kit's term out (doc/notes/noise-switch-kit.md). It fails when a group's share is negative or not finite, or when the groups do not add up to the simulator's total.
      - The bench's known answers at every corner: one res_high_po unit against 4kTR (1.0000 at tt) and one on-switch at its leg current against 4kT Re(Z) (1.151 by hand against 0.511 from the kit at tt, ``sim noise tt`` on commit e1066aa, extracted core). tests/test_noise.py checks the measurement code with known spectra.
+
+Offset trim and first-stage gain: the plan
+------------------------------------------
+
+The op-amp is shared by the 10-bit and 12-bit products. It gains an offset trim, found by the trim search at 27 C and 3.3 V and held at every corner, and a first stage with enough gain for 84 dB at every corner with the ladder and Rf as load. This is the scheme as it was put to review. The review's findings follow it in their own table.
+
+Offset trim. A second, smaller PMOS pair (the trim pair) shares the first stage's load with the main pair. Its devices are an eighth of a main device (50/2.5 um in two fingers) on an eighth of the tail current (5 uA from pbias), so both pairs run at the same current density and the ratio of their gm is fixed by geometry. The trim pair's drains join the main pair's drains below the PMOS cascodes, where the nodes are low in impedance. Its gates take two taps of a res_high_po string that runs from vret to vref and carries about 2 uA. The string is 56 equal units of about 450 Ohm above a bottom resistor that sets the current, so each unit drops delta = (vret - vref) R_unit / R_string, about 0.9 mV, a ratio of resistors times the 1 V between the two reference pins. One gate takes a coarse tap (units 0, 8, ..., 56 below vret, chosen by offset[5:3]) and the other a fine tap (units 24 to 31, chosen by offset[2:0]), so the trim pair sees (code - 32) delta across its gates for code 0 to 63, and zero at the reset code 32. Each tap is picked by a binary tree of NMOS switches (14 a tree) whose gates come from the six offset shifters and six inverters. The switches carry no DC current, so their on-resistance and its drift do not enter the correction.
+
+Referred to the input, the correction is (gm_trim / gm_main) (code - 32) delta, about 0.11 mV a step and -3.6 to +3.5 mV over the codes. Neither factor drifts with temperature to first order: delta is a resistor ratio times vret - vref, and the gm ratio is a ratio of two pairs of one device type at one current density. The main pair's gm changes by about 24 % between -40 and 125 C (gm/Id from 18.7 to 13.2 per volt), which is why a fixed current injected into the load would drift, while here the injected current scales with the trim pair's own gm. What does drift is the trim pair's large-signal compression. At the ends of the range it sees about 28 mV across its gates, which compresses its current by about 1.7 % at tt, 2.3 % at ss_cold and 1.1 % at ff_hot (tanh of the gate voltage over twice the pair's Id/gm). That moves a full-range correction by about 20 uV over temperature, and the 1.9 mV corrections that the 60 samples need by about 8 uV. The trim pair's own mismatch adds about 0.19 mV of offset sigma (an eighth of the area gives sqrt(8) times the main pair's 0.54 mV, divided by 8), which the trim removes with the rest.
+
+The trim search sweeps the offset code over all 64 values at code 0 in the trim deck, takes V(0) - V(vret) at each, and picks the code that brings it nearest zero. It then measures the leg weights with that code applied, so the leg codes and the offset code are found in one run at 27 C and 3.3 V. The model carries the offset code as an instance parameter, with the step per code and the offset at the chosen code taken from the model extraction at the corner. The register logic gains a 6-bit offset register with its own load, reset to 32, and six more level shifters take it to vdd.
+
+First-stage gain. Today the first stage is a PMOS pair with PMOS cascodes into a plain NMOS mirror (24/8 um). At ff_hot and full scale its output resistance is set by the output-side load at 2.6 MOhm (0.39 uS, with 0.44 V above its vdsat of 0.38 V), against about 69 MOhm looking into the PMOS cascode, so the first stage gives 57 dB, the loaded output stage 22 dB, and the total is 77.8 dB (``sim opamp_dc ff_hot``, operating point of the full-scale copy). The output stage cannot give more: gm2 meets a 20 kOhm load, so doubling its current buys under 6 dB and the locked 500 uA row stops a larger one. So the NMOS mirror becomes a self-biased wide-swing cascode mirror. A resistor of about 20 kOhm in the diode side, carrying that side's 20 uA, sets the cascode gates about 0.4 V above the load gates, which holds both loads about 0.4 V above their sources at equal drain voltages. The loads shorten to about 24/4 um, which lowers their vdsat to about 0.27 V at ff_hot and halves the mirror node's capacitance, since the trim now removes the offset that their length used to hold down. Looking into the NMOS cascode then gives tens of MOhm, and the first stage about 80 dB at ff_hot, for about 100 dB in all. No bias current is added, so the supply current rises only by the trim pair's 5 uA, to about 245 uA at tt against our 250 uA.
+
+Headroom. The first-stage output sits at the output NMOS's gate voltage, lowest at ff_hot (0.82 V at full scale). Under it the cascode needs its own vdsat and the load about 0.4 V, so the margin is about 0.15 V there. At ss_cold and 3.0 V the tail sits at 2.61 V with 0.39 V to vdd against a vdsat of 0.17 V, and the mirror's diode side rises from 1.19 V to about 1.6 V, under the PMOS cascodes' sources at about 2.26 V. The opamp_headroom row adds the new devices.
+
+Stability. The Miller capacitor and the nulling resistor stay, so the unity-gain frequency (gm_main over Cc) stays near 3 MHz at ss_hot. The dominant pole moves down with the first stage's higher resistance, which changes nothing above it. The cascode mirror adds the node at the cascode gates, driven through the 20 kOhm resistor, and shorter loads move the mirror pole up, so the mirror's pole-zero pair is expected to cost no more than today's. The trim pair adds about 0.1 pF to the pair's drains, which sit at about 1/gm of the cascodes. Both phase margins are checked at every corner, at code 0 and full scale.
+
+Rows, all our own in signoff/dac.toml: the trimmed offset from the model extraction at most 0.25 mV at every corner over 20 samples and at tt over 60; the offset trim's range (at least 3 mV either way of code 32) and largest step (at most 0.15 mV) from a block bench at every corner; the op-amp gain at least 84 dB beside the locked 72 dB; and the stretch row of trimmed INL over the 60 samples at tt at most 0.25 LSB.
