@@ -12,9 +12,9 @@ from dac import flow, metrics, trim  # noqa: E402
 def main():
     bench = flow.Bench()
     result = trim.search(flow.measure_for_trim(bench))
-    parameters = flow.extract_model(bench, result.codes)
-    model = metrics.inl(flow.model_levels(bench, parameters, result.codes, "model_trimmed"))
-    transistors = metrics.inl(flow.transistor_levels(bench, result.codes, "transistors_trimmed"))
+    parameters, _ = flow.extract_model(bench, result.codes, result.offset_code)
+    model = metrics.inl(flow.model_levels(bench, parameters, result.codes, result.offset_code, "model_trimmed"))
+    transistors = metrics.inl(flow.transistor_levels(bench, result.codes, result.offset_code, "transistors_trimmed"))
     error, code = metrics.worst(model - transistors)
     print(f"inl_error_lsb = {abs(error):.4f}")
     print(f"inl_error_code = {code}")

@@ -1,5 +1,6 @@
-* Static trim pins of the DAC at dvdd levels, every leg at trim_code, through 1 kOhm
+* Static trim pins of the DAC at dvdd levels, every leg at trim_code and the op-amp at offset_code, through 1 kOhm
 .param trim_code = 7
+.param offset_code = 32
 vtrim1_0 trim1_0_pin 0 {vdig * bit(trim_code, 0)}
 rtrim1_0 trim1_0_pin trim1_0 1k
 vtrim1_1 trim1_1_pin 0 {vdig * bit(trim_code, 1)}
@@ -56,3 +57,15 @@ vtrim7_2 trim7_2_pin 0 {vdig * bit(trim_code, 2)}
 rtrim7_2 trim7_2_pin trim7_2 1k
 vtrim7_3 trim7_3_pin 0 {vdig * bit(trim_code, 3)}
 rtrim7_3 trim7_3_pin trim7_3 1k
+voffset0 offset0_pin 0 {vdig * bit(offset_code, 0)}
+roffset0 offset0_pin offset0 1k
+voffset1 offset1_pin 0 {vdig * bit(offset_code, 1)}
+roffset1 offset1_pin offset1 1k
+voffset2 offset2_pin 0 {vdig * bit(offset_code, 2)}
+roffset2 offset2_pin offset2 1k
+voffset3 offset3_pin 0 {vdig * bit(offset_code, 3)}
+roffset3 offset3_pin offset3 1k
+voffset4 offset4_pin 0 {vdig * bit(offset_code, 4)}
+roffset4 offset4_pin offset4 1k
+voffset5 offset5_pin 0 {vdig * bit(offset_code, 5)}
+roffset5 offset5_pin offset5 1k

@@ -7,7 +7,8 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 TRIMS = """+ trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
-+ trim7_0 trim7_1 trim7_2 trim7_3"""
++ trim7_0 trim7_1 trim7_2 trim7_3
++ offset5 offset4 offset3 offset2 offset1 offset0"""
 EDGE = 5e-9
 TRANSFER_CODES = [0, 1, 63, 64, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640, 767, 768, 895, 896, 1022, 1023]
 TRANSFER_HOLD = 4e-6
@@ -18,6 +19,13 @@ STEP_START = 1e-6
 STEP_HOLD = 3e-6
 STEP_GRID = 0.1e-9
 STEP_GRID_SPAN = 30e-9
+# (device, higher node, lower node, kind) of each op-amp device whose saturation margin is judged
+MARGIN_DEVICES = [("xtail", "vdd", "tail", "pfet"), ("xin_n", "tail", "drain_n", "pfet"), ("xin_p", "tail", "drain_p", "pfet"),
+                  ("xcas_n", "drain_n", "cascode_gate", "pfet"), ("xcas_p", "drain_p", "first", "pfet"),
+                  ("xtrim_tail", "vdd", "trim_tail", "pfet"), ("xtrim_n", "trim_tail", "drain_n", "pfet"),
+                  ("xtrim_p", "trim_tail", "drain_p", "pfet"), ("xncas_d", "mirror", "mirror_low", "nfet"),
+                  ("xncas_o", "first", "first_low", "nfet"), ("xload_d", "mirror_low", "vss", "nfet"),
+                  ("xload_o", "first_low", "vss", "nfet")]
 
 
 def header(title, source):
@@ -70,14 +78,17 @@ def opamp_dc():
         out = "out" if name == "zero" else f"out_{name}"
         lines.append(f"let gain_{name} = db(v({out}) / v(inverting_{name}))")
     lines += ["meas ac gain_db find gain_full at=1", "meas ac gain_mid_db find gain_mid at=1",
-              "meas ac gain_zero_db find gain_zero at=1", "", "* saturation margin of the tail, pair and cascodes at code 0", "op"]
+              "meas ac gain_zero_db find gain_zero at=1", "",
+              "* saturation margin of the op-amp's tail, pairs, cascodes and mirror at codes 0 and 1023", "op"]
     margins = []
-    for device, high, low in (("xtail", "vdd", "xzero.xopamp.tail"), ("xin_n", "xzero.xopamp.tail", "xzero.xopamp.drain_n"),
-                              ("xcas_n", "xzero.xopamp.drain_n", "xzero.xopamp.mirror")):
-        name = device.removeprefix("x")
-        saturation = f"@m.xzero.xopamp.{device}.msky130_fd_pr__pfet_g5v0d10v5[vdsat]"
-        lines += [f"let margin_{name} = v({high}) - v({low}) - abs({saturation})", f"print margin_{name}"]
-        margins.append(f"margin_{name}")
+    for copy in ("zero", "full"):
+        for device, high, low, kind in MARGIN_DEVICES:
+            name = f"{device.removeprefix('x')}_{copy}"
+            nodes = [node if node in ("vdd", "vss") else f"x{copy}.xopamp.{node}" for node in (high, low)]
+            voltages = [f"v({node})" if node != "vss" else "0" for node in nodes]
+            saturation = f"@m.x{copy}.xopamp.{device}.msky130_fd_pr__{kind}_g5v0d10v5[vdsat]"
+            lines += [f"let margin_{name} = {voltages[0]} - {voltages[1]} - abs({saturation})", f"print margin_{name}"]
+            margins.append(f"margin_{name}")
     lines += [f"compose margins values {' '.join(margins)}", "let headroom_v = vecmin(margins)", "print headroom_v",
               ".endc", ".end"]
     return lines

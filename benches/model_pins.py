@@ -18,14 +18,16 @@ TRIM_BITS = 4
 def pin_names():
     codes = [f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1)]
     trims = [f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(TRIM_BITS)]
-    return codes + trims
+    offsets = [f"offset{bit}" for bit in range(deck.OFFSET_BITS - 1, -1, -1)]
+    return codes + trims + offsets
 
 
 def pins_deck(title, parameters, dvdd, control, vref_resistance=10, vcm_resistance=10, vret_resistance=1, vcm_offset=0.0,
               osdi=OSDI):
-    """dac10_pins on the testbench's sources, its code and trim pins driven from dvdd through 1 kOhm.
+    """dac10_pins on the testbench's sources, its code, trim and offset pins driven from dvdd through 1 kOhm.
 
-    The pin sources are named as the transistor fixture's, so deck.set_code and deck.set_trims drive them."""
+    The pin sources are named as the transistor fixture's, so deck.set_code, deck.set_trims and deck.set_offset
+    drive them."""
     if not Path(osdi).is_file():
         raise spice.SimulationError(f"{osdi} does not exist: compile model/dac10_pins.va with openvaf")
     values = " ".join(f"{name}={value:.12g}" for name, value in parameters.items())
@@ -53,11 +55,11 @@ def instance_lines(name, head, pins, model):
 
 
 def pin_outputs(parameters, settings, dvdd, folder, name, environment=None, **pins):
-    """Output of the pin-driven view at each (code, trim codes) setting, in order.
+    """Output of the pin-driven view at each (code, trim codes, offset code) setting, in order.
     pins are pins_deck's source settings."""
     control = []
-    for index, (code, trims) in enumerate(settings):
-        control += deck.set_trims(trims, dvdd) + deck.set_code(code, dvdd) + ["op"]
+    for index, (code, trims, offset) in enumerate(settings):
+        control += deck.set_trims(trims, dvdd) + deck.set_offset(offset, dvdd) + deck.set_code(code, dvdd) + ["op"]
         control += deck.print_value(f"out_{index:04d}", "v(out)")
     text = pins_deck(f"Pin-driven model, {name}", parameters, dvdd, control, **pins)
     return read_outputs(spice.run(text, folder, name, environment=environment), len(settings))
@@ -67,8 +69,8 @@ def read_outputs(log, count):
     return np.array(spice.require(spice.values(log), [f"out_{index:04d}" for index in range(count)]))
 
 
-def transistor_levels(bench, trim_codes, vdig, codes, name="transistors"):
-    control = deck.set_trims(trim_codes, vdig)
+def transistor_levels(bench, trim_codes, offset_code, vdig, codes, name="transistors"):
+    control = deck.set_trims(trim_codes, vdig) + deck.set_offset(offset_code, vdig)
     for index, code in enumerate(codes):
         control += deck.set_code(code, vdig) + ["op"] + deck.print_value(f"out_{index:04d}", "v(out)")
     text = deck.transistor_deck("Whole DAC on transistors at the transfer codes", bench.header, bench.netlist, vdig, control,
@@ -93,17 +95,18 @@ def main():
     bench = flow.Bench()
     dvdd = bench.digital_supply
     result = trim.search(flow.measure_for_trim(bench))
-    parameters = flow.extract_model(bench, result.codes)
-    settings = [(code, result.codes) for code in TRANSFER_CODES]
+    parameters, _ = flow.extract_model(bench, result.codes, result.offset_code)
+    settings = [(code, result.codes, result.offset_code) for code in TRANSFER_CODES]
     model = pin_outputs(parameters, settings, dvdd, bench.folder, "model_pins", environment=bench.environment,
                         vret_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
-    transistors = transistor_levels(bench, result.codes, dvdd, TRANSFER_CODES)
+    transistors = transistor_levels(bench, result.codes, result.offset_code, dvdd, TRANSFER_CODES)
     error, code = largest_error(model, transistors, TRANSFER_CODES)
     print(f"error_lsb = {error:.4f}")
     print(f"error_code = {code}")
     print(f"dvdd_v = {dvdd:g}")
     for leg, value in enumerate(result.codes, start=1):
         print(f"trim_code_{leg} = {value}")
+    print(f"offset_code = {result.offset_code}")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ xdut vdd dvdd 0 vref vcm vret ibias out
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
 + trim7_0 trim7_1 trim7_2 trim7_3
++ offset5 offset4 offset3 offset2 offset1 offset0
 + dac10
 
 * The ripple rides on the supply source itself, so vdd keeps its DC value and every block on vdd

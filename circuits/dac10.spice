@@ -12,6 +12,7 @@
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
 + trim7_0 trim7_1 trim7_2 trim7_3
++ offset5 offset4 offset3 offset2 offset1 offset0
 
 * decoder and skewed switch drivers, with the filtered gate rail vgate
 xdecoder vdd vss code9_high code8_high code7_high code6_high code5_high code4_high code3_high code2_high code1_high code0_high
@@ -29,7 +30,9 @@ xcore vgate vss vref vret sum out
 + trim7_0_high trim7_1_high trim7_2_high trim7_3_high
 + dac_core
 
-xopamp vdd vss vcm inverting drive ibias opamp
+xopamp vdd vss vcm inverting drive ibias vret vref
++ offset5_high offset4_high offset3_high offset2_high offset1_high offset0_high
++ opamp
 
 * level shifters, dvdd to vdd
 * They come after the blocks above so that each of those keeps the mismatch draw that a
@@ -72,6 +75,12 @@ xshift_trim7_0 vdd dvdd vss trim7_0 trim7_0_high level_shifter
 xshift_trim7_1 vdd dvdd vss trim7_1 trim7_1_high level_shifter
 xshift_trim7_2 vdd dvdd vss trim7_2 trim7_2_high level_shifter
 xshift_trim7_3 vdd dvdd vss trim7_3 trim7_3_high level_shifter
+xshift_offset5 vdd dvdd vss offset5 offset5_high level_shifter
+xshift_offset4 vdd dvdd vss offset4 offset4_high level_shifter
+xshift_offset3 vdd dvdd vss offset3 offset3_high level_shifter
+xshift_offset2 vdd dvdd vss offset2 offset2_high level_shifter
+xshift_offset1 vdd dvdd vss offset1 offset1_high level_shifter
+xshift_offset0 vdd dvdd vss offset0 offset0_high level_shifter
 
 * estimated wire loads between blocks (not drawn yet)
 cwire_sum sum vss 30f
@@ -89,10 +98,12 @@ cwire_inverting inverting vss 10f
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
 + trim7_0 trim7_1 trim7_2 trim7_3
++ offset5 offset4 offset3 offset2 offset1 offset0
 xloop vdd dvdd vss vref vcm vret ibias out out sum sum
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
 + trim7_0 trim7_1 trim7_2 trim7_3
++ offset5 offset4 offset3 offset2 offset1 offset0
 + dac10_loop
 .ends dac10

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
 PRECISION = ".option reltol=1e-6 vntol=1e-9 abstol=1e-13"
+OFFSET_BITS = 6
 
 
 def top_level():
@@ -50,23 +51,36 @@ def table_pins(codes):
     return lines
 
 
-def swept_trim(leg, start):
-    """benches/fixture_trim.spice with one leg's trim pins following the source vtrimindex, one trim code a volt."""
-    text = (BENCHES / "fixture_trim.spice").read_text()
-    source = re.compile(rf"^vtrim{leg}_\d .*$\n", re.M)
-    if len(source.findall(text)) != 4:
-        raise ValueError(f"benches/fixture_trim.spice must drive leg {leg}'s four trim pins from sources vtrim{leg}_0 to _3")
-    lines = [source.sub("", text), f"vtrimindex trimindex 0 {start}",
-             ".func trim_pin(position) {vdig * (floor((v(trimindex) + 0.5) / pow(2, position))"
-             " - 2 * floor((v(trimindex) + 0.5) / pow(2, position + 1)))}"]
-    lines += [f"btrim{leg}_{bit} trim{leg}_{bit}_pin 0 v = trim_pin({bit})" for bit in range(4)]
+def swept_pins(text, name, index, start, bits):
+    """A fixture's text with the static sources of pins NAME0, NAME1 ... replaced by ones that follow the source
+    v{index}, one code a volt, from start."""
+    source = re.compile(rf"^v{name}\d .*$\n", re.M)
+    if len(source.findall(text)) != bits:
+        raise ValueError(f"the fixture must drive the {bits} pins {name}0 to {name}{bits - 1} from sources v{name}0 onwards")
+    lines = [source.sub("", text), f"v{index} {index} 0 {start}",
+             f".func {index}_pin(position) {{vdig * (floor((v({index}) + 0.5) / pow(2, position))"
+             f" - 2 * floor((v({index}) + 0.5) / pow(2, position + 1)))}}"]
+    lines += [f"b{name}{bit} {name}{bit}_pin 0 v = {index}_pin({bit})" for bit in range(bits)]
     return "\n".join(lines)
+
+
+def swept_trim(leg, start, text=None):
+    """benches/fixture_trim.spice, or text, with one leg's trim pins following the source vtrimindex."""
+    text = (BENCHES / "fixture_trim.spice").read_text() if text is None else text
+    return swept_pins(text, f"trim{leg}_", "trimindex", start, 4)
+
+
+def swept_offset(start, text=None):
+    """benches/fixture_trim.spice, or text, with the offset pins following the source voffsetindex."""
+    text = (BENCHES / "fixture_trim.spice").read_text() if text is None else text
+    return swept_pins(text, "offset", "offsetindex", start, OFFSET_BITS)
 
 
 def dut():
     pins = " ".join(f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1))
     trims = " ".join(f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(4))
-    return f"xdut vdd dvdd 0 vref vcm vret ibias out {pins} {trims} dac10"
+    offsets = " ".join(f"offset{bit}" for bit in range(OFFSET_BITS - 1, -1, -1))
+    return f"xdut vdd dvdd 0 vref vcm vret ibias out {pins} {trims} {offsets} dac10"
 
 
 def set_code(code, vdig):
@@ -80,6 +94,10 @@ def set_trim(leg, trim, vdig):
 
 def set_trims(codes, vdig):
     return [line for leg, trim in enumerate(codes, start=1) for line in set_trim(leg, trim, vdig)]
+
+
+def set_offset(code, vdig):
+    return [f"alter voffset{bit} dc = {vdig * ((code >> bit) & 1):g}" for bit in range(OFFSET_BITS)]
 
 
 def fixture_text(return_resistance, vcm_offset=0.0):
@@ -138,8 +156,8 @@ def model_code(code):
     return [f"alter nmodel code = {code}"]
 
 
-def model_trims(codes):
-    return [f"alter nmodel trim{leg} = {trim}" for leg, trim in enumerate(codes, start=1)]
+def model_trims(codes, offset_code):
+    return [f"alter nmodel trim{leg} = {trim}" for leg, trim in enumerate(codes, start=1)] + [f"alter nmodel offset = {offset_code}"]
 
 
 def print_value(name, expression):

@@ -14,8 +14,9 @@ from pathlib import Path
 import numpy as np
 
 from . import ladder
-from .deck import print_value, set_code, set_trims
+from .deck import print_value, set_code, set_offset, set_trims
 from .metrics import MeasurementError
+from .trim import OFFSET_CODES, OFFSET_NOMINAL
 
 CELL = "dac_core"
 CORE = "xdut.xloop.xcore."
@@ -160,30 +161,38 @@ def branches(resistors):
     return {name: resolve(name, branch, resistors) for name, branch in plan().items()}
 
 
-def control(vdig, trim_codes, netlist):
-    """Operating points at codes 0, 512 and 1023 with every trim leg on, then the op-amp's points at the given trims."""
+def control(vdig, trim_codes, offset_code, netlist):
+    """Operating points at codes 0, 512 and 1023 with every trim leg on, then the op-amp's points at the given trims
+    and offset code, and at code 0 with the offset code at either end of its range."""
     lines = []
     table = branches(read_core(netlist))
     for code in sorted({code for _, code in table.values()}):
         lines += set_trims([15] * ladder.LEGS, vdig) + set_code(code, vdig) + ["op"]
         lines += [line for name, (expression, at) in table.items() if at == code for line in print_value(name, expression)]
-    lines += set_trims(trim_codes, vdig)
+    lines += set_trims(trim_codes, vdig) + set_offset(offset_code, vdig)
     for code in OPAMP_CODES:
         lines += set_code(code, vdig) + ["op"]
         lines += print_value(f"opamp_out_{code}", node("out")) + print_value(f"opamp_sum_{code}", node("sum"))
-        lines += print_value(f"opamp_vcm_{code}", node("vcm"))
+        lines += print_value(f"opamp_vcm_{code}", node("vcm")) + print_value(f"opamp_vret_{code}", node("vret"))
+    lines += set_code(0, vdig)
+    for end in OFFSET_ENDS:
+        lines += set_offset(end, vdig) + ["op"] + print_value(f"offset_end_{end}", f"{node('out')} - {node('vret')}")
     return lines
 
 
 OUTPUT_RESISTANCE = 1e-3
+OFFSET_ENDS = (0, OFFSET_CODES - 1)
 
 
-def opamp(values):
-    """Gain and offset from out = gain (vcm + vos - sum), least squares over the three codes.
+def opamp(values, offset_code):
+    """Gain and offset from out = gain (vcm + vos - sum), least squares over the three codes, and the offset
+    trim's mean step from the two ends of its range.
 
     A third unknown for the output resistance makes the three equations nearly singular, since
     the load current follows the code as closely as the output does (doc/notes/extract-opamp-fit.md).
-    So the loaded gain is fitted, and the model's output resistance is held small."""
+    So the loaded gain is fitted, and the model's output resistance is held small. The fitted offset
+    is the one at offset_code, and the model's vos is its value at the middle code on the mean step,
+    so that the model gives exactly the fitted offset at offset_code."""
     rows, right = [], []
     for code in OPAMP_CODES:
         out, summing, common = (values[f"opamp_{what}_{code}"] for what in ("out", "sum", "vcm"))
@@ -192,10 +201,21 @@ def opamp(values):
     (gain, gain_offset), *_ = np.linalg.lstsq(np.array(rows), np.array(right), rcond=None)
     if not np.isfinite(gain) or not gain > 0:
         raise MeasurementError(f"the op-amp's fitted gain is {gain:g}, not positive")
-    return {"gain": gain, "vos": gain_offset / gain, "rout": OUTPUT_RESISTANCE}
+    low, high = (values[f"offset_end_{end}"] for end in OFFSET_ENDS)
+    step = (high - low) / (OFFSET_ENDS[1] - OFFSET_ENDS[0])
+    if not np.isfinite(step) or not step > 0:
+        raise MeasurementError(f"the offset trim's step is {step:g} V, not positive")
+    trimmed = gain_offset / gain
+    return {"gain": gain, "vos": trimmed - step * (offset_code - OFFSET_NOMINAL), "rout": OUTPUT_RESISTANCE,
+            "offset_step": step}
 
 
-def parameters(values):
+def trimmed_offset(values):
+    """Output less vret at code 0 with the trims applied, the offset that the ladder sees."""
+    return values["opamp_out_0"] - values["opamp_vret_0"]
+
+
+def parameters(values, offset_code):
     """The model's parameters from the printed values; every branch must be a positive resistance."""
     found = {}
     for name in plan():
@@ -203,8 +223,9 @@ def parameters(values):
         if value is None or not np.isfinite(value) or value <= 0:
             raise MeasurementError(f"branch {name} reads {value}, not a positive resistance")
         found[name] = value
-    return found | opamp(values)
+    return found | opamp(values, offset_code)
 
 
 def names():
-    return list(plan()) + [f"opamp_{what}_{code}" for code in OPAMP_CODES for what in ("out", "sum", "vcm")]
+    return (list(plan()) + [f"opamp_{what}_{code}" for code in OPAMP_CODES for what in ("out", "sum", "vcm", "vret")]
+            + [f"offset_end_{end}" for end in OFFSET_ENDS])

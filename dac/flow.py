@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import extract, ladder, model, spice, trim
-from .deck import ROOT, index_pins, index_sweep_control, print_value, set_trims, swept_trim, table_pins, transistor_deck
+from .deck import (ROOT, index_pins, index_sweep_control, print_value, set_offset, set_trims, swept_offset, swept_trim,
+                   table_pins, transistor_deck)
 from .waveform import read_columns
 
 TRIM_TEMPERATURE = 27.0
@@ -67,15 +68,19 @@ def spice_environment(environment):
 
 
 def measure_for_trim(bench):
-    """Outputs at the trim conditions: zero, each binary bit, each thermometer code and leg 1's trim table.
+    """Outputs at the trim conditions: the offset table at code 0, then zero, each binary bit, each thermometer code
+    and leg 1's trim table at the middle offset code.
 
-    Both sets are DC sweeps of an index source, which start each point from the last and take a few seconds
+    Each set is a DC sweep of an index source, which starts each point from the last and takes a few seconds
     where an operating point a code took 0.5 s each."""
     vdig = TRIM_DIGITAL_SUPPLY
     codes = trim.measured_codes()
     control = ["op"] + print_value("trim_vdd", "v(vdd)") + print_value("trim_dvdd", "v(dvdd)")
     control += print_value("trim_vret", "v(vret)") + print_value("trim_vcm", "v(vcm)")
-    control += [f"dc vindex 0 {len(codes) - 1} 1"]
+    control += [f"dc voffsetindex 0 {trim.OFFSET_CODES - 1} 1"]
+    for code in range(trim.OFFSET_CODES):
+        control += print_value(f"offset_{code:02d}", f"v(out)[{code}] - v(vret)[{code}]")
+    control += [f"alter voffsetindex dc = {trim.OFFSET_NOMINAL}", f"dc vindex 0 {len(codes) - 1} 1"]
     for index, code in enumerate(codes):
         control += print_value(f"out_{code:04d}", f"v(out)[{index}]")
     control += [f"alter vindex dc = {codes.index(ladder.SEGMENT)}", f"dc vtrimindex 0 {trim.TRIM_CODES - 1} 1"]
@@ -83,7 +88,7 @@ def measure_for_trim(bench):
         control += print_value(f"table_{code:02d}", f"v(out)[{code}]")
     conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}", f".param dvdd={TRIM_DIGITAL_SUPPLY:g}"]
     deck = transistor_deck("Trim measurement at 27 C, 3.3 V and dvdd 1.8 V", bench.header, bench.netlist, vdig, control, conditions,
-                           pins=table_pins(codes), trims=swept_trim(1, trim.NOMINAL),
+                           pins=table_pins(codes), trims=swept_offset(0, swept_trim(1, trim.NOMINAL)),
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     log = bench.run(deck, "trim")
     temperature, supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)
@@ -91,28 +96,31 @@ def measure_for_trim(bench):
     found = spice.values(log)
     outputs = dict(zip(codes, spice.require(found, [f"out_{code:04d}" for code in codes])))
     table = spice.require(found, [f"table_{code:02d}" for code in range(trim.TRIM_CODES)])
+    offsets = spice.require(found, [f"offset_{code:02d}" for code in range(trim.OFFSET_CODES)])
     vret, vcm = spice.require(found, ["trim_vret", "trim_vcm"])
-    return trim.Measurement(vret=vret, vcm=vcm, outputs=outputs, leg_table=table, temperature=temperature, supply=supply,
-                            digital_supply=digital_supply, return_resistance=bench.return_resistance)
+    return trim.Measurement(vret=vret, vcm=vcm, outputs=outputs, leg_table=table, offset_table=offsets,
+                            temperature=temperature, supply=supply, digital_supply=digital_supply,
+                            return_resistance=bench.return_resistance)
 
 
-def extract_model(bench, trim_codes):
-    control = extract.control(bench.digital_supply, trim_codes, bench.netlist)
+def extract_model(bench, trim_codes, offset_code):
+    """The model's parameters at the corner, and the offset that the ladder sees there at code 0."""
+    control = extract.control(bench.digital_supply, trim_codes, offset_code, bench.netlist)
     deck = transistor_deck("Model parameters at the corner", bench.header, bench.netlist, bench.digital_supply, control,
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     found = spice.values(bench.run(deck, "extract"))
     spice.require(found, extract.names())
-    return extract.parameters(found)
+    return extract.parameters(found, offset_code), extract.trimmed_offset(found)
 
 
-def model_levels(bench, parameters, trim_codes, name):
-    return model.levels(parameters, trim_codes, bench.folder, name, environment=bench.environment,
+def model_levels(bench, parameters, trim_codes, offset_code, name):
+    return model.levels(parameters, trim_codes, bench.folder, name, offset_code=offset_code, environment=bench.environment,
                         vret_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
 
 
-def transistor_levels(bench, trim_codes, name):
+def transistor_levels(bench, trim_codes, offset_code, name):
     vdig = bench.digital_supply
-    control = set_trims(trim_codes, vdig) + index_sweep_control(f"{name}.txt")
+    control = set_trims(trim_codes, vdig) + set_offset(offset_code, vdig) + index_sweep_control(f"{name}.txt")
     deck = transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control, pins=index_pins(),
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     bench.run(deck, name)

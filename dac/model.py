@@ -1,6 +1,7 @@
 """Runs of the Verilog-A network model (model/dac10_model.va) over every code."""
 
 from . import ladder, spice
+from .trim import OFFSET_NOMINAL
 from .deck import model_code, model_deck, model_trims, sweep_control
 from .waveform import read_columns
 
@@ -21,13 +22,14 @@ def ideal_parameters(vos=0.0, section=4.65e3, trims=(264e3, 132e3, 66e3, 33e3)):
         found |= {f"b{bit}_leg": 2 * UNIT, f"b{bit}_sum": switch, f"b{bit}_ret": switch}
     found |= {f"s{bit}_series": UNIT for bit in range(1, ladder.BINARY_BITS)}
     found |= {"termination_leg": 2 * UNIT, "termination_switch": switch}
-    found |= {"feedback": 2 * UNIT / 8, "gain": 1e7, "rout": 1e-3, "vos": vos}
+    found |= {"feedback": 2 * UNIT / 8, "gain": 1e7, "rout": 1e-3, "vos": vos, "offset_step": 0.11e-3}
     return found
 
 
-def levels(parameters, trim_codes, folder, name, environment=None, **pins):
-    """Output of every code, trims held at trim_codes. pins are model_deck's source settings."""
-    control = model_trims(trim_codes) + sweep_control(f"{name}.txt", model_code)
+def levels(parameters, trim_codes, folder, name, offset_code=OFFSET_NOMINAL, environment=None, **pins):
+    """Output of every code, trims held at trim_codes and the op-amp at offset_code. pins are model_deck's source
+    settings."""
+    control = model_trims(trim_codes, offset_code) + sweep_control(f"{name}.txt", model_code)
     spice.run(model_deck(f"Network model, {name}", parameters, control, **pins), folder, name, environment=environment)
     found = read_columns(folder / f"{name}.txt", 2)[:, -1]
     if len(found) != ladder.CODES:
@@ -35,11 +37,11 @@ def levels(parameters, trim_codes, folder, name, environment=None, **pins):
     return found
 
 
-def outputs(parameters, settings, folder, name, environment=None, probe="v(out)", **pins):
-    """The probed voltage at each (code, trim codes) setting, in order."""
+def outputs(parameters, settings, folder, name, environment=None, probe="v(out)", offset_code=OFFSET_NOMINAL, **pins):
+    """The probed voltage at each (code, trim codes) setting, in order, the op-amp at offset_code."""
     control = ["set wr_singlescale", "set appendwrite", f"shell rm -f {name}.txt"]
     for code, trims in settings:
-        control += model_trims(trims) + model_code(code) + ["op", f"wrdata {name}.txt {probe}"]
+        control += model_trims(trims, offset_code) + model_code(code) + ["op", f"wrdata {name}.txt {probe}"]
     spice.run(model_deck(f"Network model, {name}", parameters, control, **pins), folder, name, environment=environment)
     found = read_columns(folder / f"{name}.txt", 2)[:, -1]
     if len(found) != len(settings):

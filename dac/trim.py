@@ -1,4 +1,5 @@
-"""Trim search: leg weights from measured outputs, offset removal with the ratio model, and the code picker."""
+"""Trim search: the op-amp's offset code, leg weights from measured outputs, offset removal with the ratio model, and the
+leg-code picker."""
 
 from dataclasses import dataclass, field
 
@@ -9,6 +10,8 @@ from .metrics import MeasurementError, dnl, inl
 
 NOMINAL = 7
 TRIM_CODES = 16
+OFFSET_NOMINAL = 32
+OFFSET_CODES = 64
 
 
 def measured_codes():
@@ -18,7 +21,8 @@ def measured_codes():
 
 @dataclass
 class Measurement:
-    """Outputs of one sample at the trim conditions, every leg at the nominal code unless stated.
+    """Outputs of one sample at the trim conditions, every leg at the nominal code and the op-amp at the middle
+    offset code unless stated.
 
     vret and vcm are the pins' voltages at code 0."""
 
@@ -26,6 +30,7 @@ class Measurement:
     vcm: float
     outputs: dict
     leg_table: list  # output at code 128 with leg 1 at trim codes 0 to 15
+    offset_table: list  # output less vret at code 0 with the op-amp at offset codes 0 to 63
     return_resistance: float = 1.0
     reference_current: float = 100e-6
     feedback_ratio: float = 1.0 / 8.0  # Rf over one leg
@@ -40,7 +45,9 @@ class Measurement:
             raise MeasurementError(f"outputs at codes {missing} are missing")
         if len(self.leg_table) != TRIM_CODES:
             raise MeasurementError(f"the leg table needs {TRIM_CODES} outputs, got {len(self.leg_table)}")
-        numbers = [self.vret, self.vcm, *self.outputs.values(), *self.leg_table, self.return_resistance]
+        if len(self.offset_table) != OFFSET_CODES:
+            raise MeasurementError(f"the offset table needs {OFFSET_CODES} outputs, got {len(self.offset_table)}")
+        numbers = [self.vret, self.vcm, *self.outputs.values(), *self.leg_table, *self.offset_table, self.return_resistance]
         try:
             finite = np.all(np.isfinite(np.asarray(numbers, dtype=float)))
         except (TypeError, ValueError):
@@ -90,13 +97,14 @@ def weights(measurement):
     return binary, legs, table / table[NOMINAL]
 
 
-def levels(binary, legs, ratios, codes):
-    """Offset-free output of every code, with each leg scaled to its trim code."""
+def levels(binary, legs, ratios, codes, residual=0.0):
+    """Output of every code with each leg scaled to its trim code, free of offset but for residual, an array
+    of the output that a residual offset adds at each code."""
     binary_levels = np.array([sum(binary[bit] for bit in range(ladder.BINARY_BITS) if (value >> bit) & 1)
                               for value in range(ladder.SEGMENT)])
     trimmed = np.asarray(legs) * np.asarray(ratios)[np.asarray(codes)]
     starts = np.concatenate([[0.0], np.cumsum(trimmed)])
-    return (starts[:, None] + binary_levels[None, :])[: ladder.LEGS + 1].reshape(-1)[: ladder.CODES]
+    return (starts[:, None] + binary_levels[None, :])[: ladder.LEGS + 1].reshape(-1)[: ladder.CODES] + residual
 
 
 def score(values):
@@ -110,6 +118,18 @@ class Result:
     predicted_inl: float
     predicted_dnl: float
     at_range_end: list
+    offset_code: int = OFFSET_NOMINAL
+    offset_residual: float = 0.0  # output less vret at code 0 with offset_code applied
+
+
+def pick_offset(table):
+    """The offset code whose output at code 0 lies nearest vret."""
+    return int(np.argmin(np.abs(np.asarray(table, dtype=float))))
+
+
+def residual_term(measurement, residual):
+    """Output above code 0 that a residual offset adds at every code, through the ladder's Gout."""
+    return measurement.feedback_ratio * residual * measurement.conductance
 
 
 def nearest(binary, legs, ratios):
@@ -118,15 +138,15 @@ def nearest(binary, legs, ratios):
     return [int(np.argmin(np.abs(weight * np.asarray(ratios) - target))) for weight in legs]
 
 
-def pick(binary, legs, ratios):
-    """Choose the seven leg codes together.
+def pick(binary, legs, ratios, residual=0.0):
+    """Choose the seven leg codes together, against the residual offset's share of each output.
 
     The search starts from each leg's own nearest code, then takes single-leg and paired moves while
     either lowers the score. Starting from the nominal codes instead can stall, because moving the
     first legs toward a low later leg lowers the score before that leg itself is moved.
     """
     codes = nearest(binary, legs, ratios)
-    best = score(levels(binary, legs, ratios, codes))
+    best = score(levels(binary, legs, ratios, codes, residual))
     moves = [[(leg, code)] for leg in range(ladder.LEGS) for code in range(TRIM_CODES)]
     moves += [[(first, +step), (second, -step)] for first in range(ladder.LEGS) for second in range(ladder.LEGS)
               for step in (1, -1) if first != second]
@@ -139,14 +159,24 @@ def pick(binary, legs, ratios):
                 trial[leg] = value if len(move) == 1 else trial[leg] + value
             if not all(0 <= code < TRIM_CODES for code in trial):
                 continue
-            trial_score = score(levels(binary, legs, ratios, trial))
+            trial_score = score(levels(binary, legs, ratios, trial, residual))
             if trial_score < best - 1e-6:
                 best, codes, improved = trial_score, trial, True
-    values = levels(binary, legs, ratios, codes)
+    values = levels(binary, legs, ratios, codes, residual)
     ends = [leg + 1 for leg, code in enumerate(codes) if code in (0, TRIM_CODES - 1)]
     return Result(codes, float(np.max(np.abs(inl(values)))), float(np.max(np.abs(dnl(values)))), ends)
 
 
 def search(measurement):
+    """Offset code first, from the offset table, then the leg codes against what that code leaves.
+
+    The weights come from the outputs at the middle offset code, with that code's offset removed
+    through the ratio model, so they do not depend on the code picked here."""
+    offset_code = pick_offset(measurement.offset_table)
+    residual = float(measurement.offset_table[offset_code])
     binary, legs, ratios = weights(measurement)
-    return pick(binary, legs, ratios)
+    result = pick(binary, legs, ratios, residual_term(measurement, residual))
+    result.offset_code, result.offset_residual = offset_code, residual
+    if offset_code in (0, OFFSET_CODES - 1):
+        result.at_range_end.append("offset")
+    return result

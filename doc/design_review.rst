@@ -253,7 +253,7 @@ Offset trim. A second, smaller PMOS pair (the trim pair) shares the first stage'
 
 Referred to the input, the correction is (gm_trim / gm_main) (code - 32) delta, about 0.11 mV a step and -3.6 to +3.5 mV over the codes. Neither factor drifts with temperature to first order: delta is a resistor ratio times vret - vref, and the gm ratio is a ratio of two pairs of one device type at one current density. The main pair's gm changes by about 24 % between -40 and 125 C (gm/Id from 18.7 to 13.2 per volt), which is why a fixed current injected into the load would drift, while here the injected current scales with the trim pair's own gm. What does drift is the trim pair's large-signal compression. At the ends of the range it sees about 28 mV across its gates, which compresses its current by about 1.7 % at tt, 2.3 % at ss_cold and 1.1 % at ff_hot (tanh of the gate voltage over twice the pair's Id/gm). That moves a full-range correction by about 20 uV over temperature, and the 1.9 mV corrections that the 60 samples need by about 8 uV. The trim pair's own mismatch adds about 0.19 mV of offset sigma (an eighth of the area gives sqrt(8) times the main pair's 0.54 mV, divided by 8), which the trim removes with the rest.
 
-The trim search sweeps the offset code over all 64 values at code 0 in the trim deck, takes V(0) - V(vret) at each, and picks the code that brings it nearest zero. It then measures the leg weights with that code applied, so the leg codes and the offset code are found in one run at 27 C and 3.3 V. The model carries the offset code as an instance parameter, with the step per code and the offset at the chosen code taken from the model extraction at the corner. The register logic gains a 6-bit offset register with its own load, reset to 32, and six more level shifters take it to vdd.
+The trim search sweeps the offset code over all 64 values at code 0 in the trim deck, takes V(0) - V(vret) at each, and picks the code that brings it nearest zero. The leg weights are measured in the same run at code 32, with that code's offset removed through the ratio model as before, and the leg codes are picked against the offset that the chosen code leaves, so the leg codes and the offset code are found together in one run at 27 C and 3.3 V. The model carries the offset code as an instance parameter, with the step per code and the offset at the chosen code taken from the model extraction at the corner. The register logic gains a 6-bit offset register with its own load, reset to 32, and six more level shifters take it to vdd.
 
 First-stage gain. Today the first stage is a PMOS pair with PMOS cascodes into a plain NMOS mirror (24/8 um). At ff_hot and full scale its output resistance is set by the output-side load at 2.6 MOhm (0.39 uS, with 0.44 V above its vdsat of 0.38 V), against about 69 MOhm looking into the PMOS cascode, so the first stage gives 57 dB, the loaded output stage 22 dB, and the total is 77.8 dB (``sim opamp_dc ff_hot``, operating point of the full-scale copy). The output stage cannot give more: gm2 meets a 20 kOhm load, so doubling its current buys under 6 dB and the locked 500 uA row stops a larger one. So the NMOS mirror becomes a self-biased wide-swing cascode mirror. A resistor of about 20 kOhm in the diode side, carrying that side's 20 uA, sets the cascode gates about 0.4 V above the load gates, which holds both loads about 0.4 V above their sources at equal drain voltages. The loads shorten to about 24/4 um, which lowers their vdsat to about 0.27 V at ff_hot and halves the mirror node's capacitance, since the trim now removes the offset that their length used to hold down. Looking into the NMOS cascode then gives tens of MOhm, and the first stage about 80 dB at ff_hot, for about 100 dB in all. No bias current is added, so the supply current rises only by the trim pair's 5 uA, to about 245 uA at tt against our 250 uA.
 

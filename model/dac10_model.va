@@ -16,6 +16,7 @@ module dac10_model(vref, vcm, vret, out);
     (*type="instance"*) parameter integer trim5 = 7 from [0:15];
     (*type="instance"*) parameter integer trim6 = 7 from [0:15];
     (*type="instance"*) parameter integer trim7 = 7 from [0:15];
+    (*type="instance"*) parameter integer offset = 32 from [0:63];
 
     `NETWORK_PARAMETERS
 

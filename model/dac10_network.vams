@@ -116,14 +116,16 @@
     parameter real termination_switch = 59.4e3 from (0:inf); \
     /* feedback resistor, ohms */ \
     parameter real feedback = 10.58e3 from (0:inf); \
-    /* op-amp: loaded gain, output resistance in ohms, offset in volts */ \
+    /* op-amp: loaded gain, output resistance in ohms, offset at the middle offset code and */ \
+    /* the offset trim's step per code, in volts */ \
     parameter real gain = 19.1e3 from (0:inf); \
     parameter real rout = 1e-3 from (0:inf); \
     parameter real vos = 0; \
+    parameter real offset_step = 0.11e-3; \
     /* off switch, siemens */ \
     parameter real goff = 1e-12 from [0:inf);
 
-// Branches, with code and trim1 to trim7 as integers of the including module
+// Branches, with code, trim1 to trim7 and offset as integers of the including module
 `define NETWORK \
     `THERMO_LEG(1, t1_section, t1_trim0, t1_trim1, t1_trim2, t1_trim3, t1_leg, t1_sum, t1_ret, trim1) \
     `THERMO_LEG(2, t2_section, t2_trim0, t2_trim1, t2_trim2, t2_trim3, t2_leg, t2_sum, t2_ret, trim2) \
@@ -149,7 +151,7 @@
     `BINARY_LEG(0, b0_leg, b0_sum, b0_ret) \
     I(node[0], termination) <+ V(node[0], termination) / termination_leg; \
     I(termination, vret) <+ V(termination, vret) / termination_switch; \
-    /* op-amp: gain, offset at the non-inverting input, output resistance */ \
+    /* op-amp: gain, trimmed offset at the non-inverting input, output resistance */ \
     I(out, sum) <+ V(out, sum) / feedback; \
-    V(drive) <+ gain * (V(vcm) + vos - V(sum)); \
+    V(drive) <+ gain * (V(vcm) + vos + offset_step * (offset - 32) - V(sum)); \
     I(drive, out) <+ V(drive, out) / rout;
