@@ -6,6 +6,7 @@ module dac_registers_tb;
   localparam int PERIOD = 20;
   localparam int RANDOM_CYCLES = 2000;
   localparam logic [3:0] TRIM_NOMINAL = 4'd7;
+  localparam logic [5:0] OFFSET_MIDDLE = 6'd32;
 
   logic       clk;
   logic       rst_n;
@@ -14,8 +15,11 @@ module dac_registers_tb;
   logic [3:0] trim_in;
   logic [2:0] trim_select;
   logic       trim_load;
+  logic [5:0] offset_in;
+  logic       offset_load;
   logic [9:0] code;
   logic [3:0] trim1, trim2, trim3, trim4, trim5, trim6, trim7;
+  logic [5:0] offset;
 
   dac_registers dut (.*);
 
@@ -23,6 +27,7 @@ module dac_registers_tb;
 
   logic [9:0] model_code;
   logic [3:0] model_trim[1:7];
+  logic [5:0] model_offset;
 
   int checks = 0;
   int failures = 0;
@@ -34,6 +39,7 @@ module dac_registers_tb;
   task automatic model_reset();
     model_code = '0;
     for (int leg = 1; leg <= 7; leg++) model_trim[leg] = TRIM_NOMINAL;
+    model_offset = OFFSET_MIDDLE;
   endtask
 
   task automatic model_edge();
@@ -42,6 +48,7 @@ module dac_registers_tb;
     end else begin
       if (code_load) model_code = code_in;
       if (trim_load && trim_select != 3'd0) model_trim[trim_select] = trim_in;
+      if (offset_load) model_offset = offset_in;
     end
   endtask
 
@@ -59,14 +66,18 @@ module dac_registers_tb;
         $display("mismatch in %s at %0d ns: trim%0d = %b, model %b", step, $time, leg,
                  trims[4*(leg-1) +: 4], model_trim[leg]);
       end
+    if (offset !== model_offset) begin
+      wrong++;
+      $display("mismatch in %s at %0d ns: offset = %b, model %b", step, $time, offset, model_offset);
+    end
     failures += wrong;
     return wrong;
   endfunction
 
   function automatic int unknown_bits();
-    logic [37:0] outputs = {code, trims};
+    logic [43:0] outputs = {code, trims, offset};
     int count = 0;
-    for (int bit_index = 0; bit_index < 38; bit_index++)
+    for (int bit_index = 0; bit_index < $bits(outputs); bit_index++)
       if (outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz) count++;
     return count;
   endfunction
@@ -107,17 +118,23 @@ module dac_registers_tb;
   endtask
 
   // Stimulus
+  // Steps that leave the offset alone still drive offset_in away from the middle code with
+  // offset_load low, so every one of them also checks that the offset register holds.
   task automatic drive(logic [9:0] next_code, logic load_code, logic [3:0] next_trim,
-                       logic [2:0] leg, logic load_trim);
+                       logic [2:0] leg, logic load_trim,
+                       logic [5:0] next_offset = 6'd21, logic load_offset = 1'b0);
     code_in = next_code;
     code_load = load_code;
     trim_in = next_trim;
     trim_select = leg;
     trim_load = load_trim;
+    offset_in = next_offset;
+    offset_load = load_offset;
   endtask
 
   task automatic drive_random();
-    drive($random(seed), $random(seed), $random(seed), $random(seed), $random(seed));
+    drive($random(seed), $random(seed), $random(seed), $random(seed), $random(seed), $random(seed),
+          $random(seed));
   endtask
 
   task automatic fill_all(string step);
@@ -127,6 +144,8 @@ module dac_registers_tb;
       drive(10'h000, 1'b0, 4'(leg + 8), 3'(leg), 1'b1);
       tick(step);
     end
+    drive(10'h000, 1'b0, 4'd0, 3'd0, 1'b0, 6'd45, 1'b1);
+    tick(step);
   endtask
 
   initial begin
@@ -140,9 +159,9 @@ module dac_registers_tb;
     #(PERIOD/2) clk = 1'b0;
     tick("reset held, inputs unknown");
     tick("reset held, inputs unknown");
-    drive(10'd1023, 1'b1, 4'd15, 3'd4, 1'b1);
+    drive(10'd1023, 1'b1, 4'd15, 3'd4, 1'b1, 6'd63, 1'b1);
     tick("reset held, loads high");
-    drive(10'd512, 1'b1, 4'd0, 3'd1, 1'b1);
+    drive(10'd512, 1'b1, 4'd0, 3'd1, 1'b1, 6'd0, 1'b1);
     tick("reset held, loads high");
 
     drive(10'd1023, 1'b0, 4'd15, 3'd4, 1'b0);
@@ -176,6 +195,34 @@ module dac_registers_tb;
       tick("trim leg to its number");
     end
 
+    // Offset, both ends of its range and single bits
+    drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0, 6'd63, 1'b1);
+    tick("offset 63");
+    drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0, 6'd0, 1'b1);
+    tick("offset 0");
+    for (int bit_index = 0; bit_index < 6; bit_index++) begin
+      drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0, 6'(1 << bit_index), 1'b1);
+      tick("offset single bit");
+    end
+    drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0, 6'h15, 1'b1);
+    tick("offset alternate bits");
+    drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0, 6'h2a, 1'b1);
+    tick("offset alternate bits");
+    drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0, 6'd40, 1'b1);
+    tick("offset 40");
+    drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0, 6'd23, 1'b0);
+    tick("offset load low");
+
+    // Each load alone, the offset's input away from its register
+    drive(10'd345, 1'b1, 4'd0, 3'd0, 1'b0, 6'd9, 1'b0);
+    tick("code load, offset load low");
+    drive(10'd0, 1'b0, 4'd2, 3'd6, 1'b1, 6'd9, 1'b0);
+    tick("trim load, offset load low");
+    drive(10'd678, 1'b0, 4'd13, 3'd6, 1'b0, 6'd9, 1'b1);
+    tick("offset load, code and trim loads low");
+    drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0, 6'd32, 1'b1);
+    tick("offset back to 32");
+
     // Writes that must change nothing
     drive(10'd3, 1'b0, 4'd9, 3'd0, 1'b1);
     tick("trim select 0");
@@ -189,18 +236,22 @@ module dac_registers_tb;
     tick("code and trim together");
     drive(10'd0, 1'b1, 4'd7, 3'd0, 1'b1);
     tick("code and trim select 0 together");
+    drive(10'd300, 1'b1, 4'd11, 3'd7, 1'b1, 6'd50, 1'b1);
+    tick("code, trim and offset together");
+    drive(10'd301, 1'b0, 4'd0, 3'd0, 1'b1, 6'd17, 1'b1);
+    tick("trim select 0 and offset together");
 
     // Reset in mid-operation, at either clock phase
     fill_all("fill before reset");
     reset_low("mid-operation");
-    drive(10'd1023, 1'b1, 4'd15, 3'd5, 1'b1);
+    drive(10'd1023, 1'b1, 4'd15, 3'd5, 1'b1, 6'd63, 1'b1);
     tick("reset held, loads high");
     drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0);
     release_reset("mid-operation");
     tick("after reset release, loads low");
 
     fill_all("fill before reset");
-    drive(10'd1023, 1'b1, 4'd15, 3'd2, 1'b1);
+    drive(10'd1023, 1'b1, 4'd15, 3'd2, 1'b1, 6'd1, 1'b1);
     tick("load before reset", 1'b1);
     tick("reset held, loads high");
     drive(10'd0, 1'b0, 4'd0, 3'd0, 1'b0);
