@@ -10,6 +10,9 @@ from pathlib import Path
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SUPPLIES = {"VPWR": "dvdd", "VPB": "dvdd", "VGND": "vss", "VNB": "vss"}
 CONSTANTS = {"0": "vss", "1": "dvdd"}
+# subcircuit port order, that of rtl/dac_registers.sv
+PORTS = ["clk", "rst_n", "code_in", "code_load", "trim_in", "trim_select", "trim_load", "offset_in", "offset_load",
+         "code", "trim1", "trim2", "trim3", "trim4", "trim5", "trim6", "trim7", "offset"]
 # physical-only cells carry no logic and only load the supplies
 PHYSICAL = re.compile(r"sky130_(fd|ef)_sc_hd__(fill|tapvpwrvgnd|decap|fakediode|diode)")
 
@@ -146,8 +149,7 @@ def main(argv=None):
     parser.add_argument("verilog", type=Path)
     parser.add_argument("output", type=Path)
     parser.add_argument("--top", default="dac_registers")
-    parser.add_argument("--ports", default="clk rst_n code_in code_load trim_in trim_select trim_load code "
-                        "trim1 trim2 trim3 trim4 trim5 trim6 trim7")
+    parser.add_argument("--ports", default=" ".join(PORTS))
     arguments = parser.parse_args(argv)
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIBRARY
     try:

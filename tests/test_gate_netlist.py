@@ -65,3 +65,10 @@ def test_a_garbled_net_fails(tmp_path):
 def test_the_command_fails_on_a_missing_netlist(tmp_path):
     with pytest.raises(SystemExit, match="does not exist"):
         gate_netlist.main([str(tmp_path / "none.v"), str(tmp_path / "out.spice")])
+
+
+def test_the_default_ports_follow_the_register_logic():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "dac_registers.sv").read_text()
+    declared = re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[\d+:\d+\]\s+)?(\w+)\s*[,)]?\s*$", text, re.M)
+    assert "offset" in declared and "offset_load" in declared
+    assert gate_netlist.PORTS == declared
