@@ -1,4 +1,4 @@
-"""Whole circuit under its register logic: reset, code loads and a trim write, all on transistors."""
+"""Whole circuit under its register logic: reset, code loads, a trim write and an offset write, all on transistors."""
 
 import sys
 import time
@@ -11,13 +11,15 @@ from dac import deck, flow, ladder, spice  # noqa: E402
 REGISTERS = deck.ROOT / "build" / "logic" / "dac_registers.spice"
 LSB = 1.0 / ladder.CODES
 NOMINAL = [7] * ladder.LEGS
+OFFSET_BITS = 6
+OFFSET_MIDDLE = 32
 EDGE = 5e-9
 RESET_RELEASE = 0.5e-6
 # data and enables lead the clock's rising edge and stay past its falling edge
 SETUP = 40e-9
 CLOCK_HIGH = 10e-9
 HOLD = 20e-9
-END = 9.6e-6
+END = 11.6e-6
 
 # time step
 # Every corner of a PWL source is a breakpoint, so the clock source carries one every 0.5 ns
@@ -35,6 +37,7 @@ class Load:
     code: int = None
     leg: int = None
     trim: int = None
+    offset: int = None
 
 
 @dataclass(frozen=True)
@@ -43,17 +46,20 @@ class Check:
     time: float
     code: int
     trims: tuple
+    offset: int = OFFSET_MIDDLE
 
 
 LOADS = [Load(0.6e-6, code=0), Load(1.6e-6, code=1023), Load(3.6e-6, leg=1, trim=8), Load(4.6e-6, leg=1, trim=7),
-         Load(5.6e-6, code=512), Load(7.6e-6, code=0)]
+         Load(5.6e-6, offset=40), Load(6.6e-6, offset=OFFSET_MIDDLE), Load(7.6e-6, code=512), Load(9.6e-6, code=0)]
 CHECKS = [Check("reset", 0.45e-6, 0, tuple(NOMINAL)), Check("zero", 1.5e-6, 0, tuple(NOMINAL)),
           Check("full", 3.5e-6, 1023, tuple(NOMINAL)), Check("trim_up", 4.5e-6, 1023, (8, *NOMINAL[1:])),
-          Check("trim_back", 5.5e-6, 1023, tuple(NOMINAL)), Check("mid", 7.5e-6, 512, tuple(NOMINAL)),
-          Check("zero_again", 9.5e-6, 0, tuple(NOMINAL))]
+          Check("trim_back", 5.5e-6, 1023, tuple(NOMINAL)), Check("offset_up", 6.5e-6, 1023, tuple(NOMINAL), 40),
+          Check("offset_back", 7.5e-6, 1023, tuple(NOMINAL)), Check("mid", 9.5e-6, 512, tuple(NOMINAL)),
+          Check("zero_again", 11.5e-6, 0, tuple(NOMINAL))]
 
 CODE_PINS = [f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1)]
 TRIM_PINS = [f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(4)]
+OFFSET_PINS = [f"offset{bit}" for bit in range(OFFSET_BITS - 1, -1, -1)]
 
 
 def corners(points):
@@ -108,7 +114,7 @@ def pwl(name, points):
 
 def register_inputs(spacing=BREAKPOINT_SPACING, loads=LOADS):
     """clk, rst_n and the load buses, which change only around the loads; the clock carries the breakpoints."""
-    steps = {name: [(0.0, 0)] for name in ["clk", "code_load", "trim_load"]}
+    steps = {name: [(0.0, 0)] for name in ["clk", "code_load", "trim_load", "offset_load"]}
     steps["rst_n"] = [(0.0, 0), (RESET_RELEASE, 1)]
     for bit in range(ladder.BITS):
         steps[f"code_in{bit}"] = [(0.0, 0)]
@@ -116,6 +122,8 @@ def register_inputs(spacing=BREAKPOINT_SPACING, loads=LOADS):
         steps[f"trim_in{bit}"] = [(0.0, 0)]
     for bit in range(3):
         steps[f"trim_select{bit}"] = [(0.0, 0)]
+    for bit in range(OFFSET_BITS):
+        steps[f"offset_in{bit}"] = [(0.0, 0)]
     for load in loads:
         start, stop = load.time - SETUP, load.time + CLOCK_HIGH + HOLD
         steps["clk"] += [(load.time, 1), (load.time + CLOCK_HIGH, 0)]
@@ -123,6 +131,10 @@ def register_inputs(spacing=BREAKPOINT_SPACING, loads=LOADS):
             steps["code_load"] += [(start, 1), (stop, 0)]
             for bit in range(ladder.BITS):
                 steps[f"code_in{bit}"].append((start, (load.code >> bit) & 1))
+        elif load.offset is not None:
+            steps["offset_load"] += [(start, 1), (stop, 0)]
+            for bit in range(OFFSET_BITS):
+                steps[f"offset_in{bit}"].append((start, (load.offset >> bit) & 1))
         else:
             steps["trim_load"] += [(start, 1), (stop, 0)]
             for bit in range(4):
@@ -147,8 +159,9 @@ def transient(scale=1, loads=LOADS, end=END):
 def registers_instance():
     inputs = (["clk", "rst_n"] + [f"code_in{bit}" for bit in range(ladder.BITS - 1, -1, -1)] + ["code_load"]
               + [f"trim_in{bit}" for bit in range(3, -1, -1)] + [f"trim_select{bit}" for bit in range(2, -1, -1)]
-              + ["trim_load"])
-    outputs = CODE_PINS + [f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(3, -1, -1)]
+              + ["trim_load"] + [f"offset_in{bit}" for bit in range(OFFSET_BITS - 1, -1, -1)] + ["offset_load"])
+    outputs = (CODE_PINS + [f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(3, -1, -1)]
+               + OFFSET_PINS)
     return ["xregisters dvdd 0 " + " ".join(inputs), "+ " + " ".join(outputs) + " dac_registers"]
 
 
@@ -157,34 +170,52 @@ def expected_bits(check):
     bits = {f"code{bit}": (check.code >> bit) & 1 for bit in range(ladder.BITS)}
     for leg, trim in enumerate(check.trims, start=1):
         bits.update({f"trim{leg}_{bit}": (trim >> bit) & 1 for bit in range(4)})
+    bits.update({f"offset{bit}": (check.offset >> bit) & 1 for bit in range(OFFSET_BITS)})
     return bits
 
 
 def probes(check):
     """Measures at a check: the output, each register output at dvdd and each shifter output at vdd."""
     lines = [f".meas tran out_{check.name} find v(out) at={check.time:.6g}"]
-    for pin in CODE_PINS + TRIM_PINS:
+    for pin in CODE_PINS + TRIM_PINS + OFFSET_PINS:
         lines.append(f".meas tran pin_{pin}_{check.name} find v({pin}) at={check.time:.6g}")
         lines.append(f".meas tran shifted_{pin}_{check.name} find v(xdut.xloop.{pin}_high) at={check.time:.6g}")
     return lines
 
 
+def dut():
+    """dac10 with its offset pins after trim7_3."""
+    return "xdut vdd dvdd 0 vref vcm vret ibias out " + " ".join(CODE_PINS + TRIM_PINS + OFFSET_PINS) + " dac10"
+
+
+def offset_pins():
+    lines = []
+    for pin in OFFSET_PINS:
+        lines += [f"v{pin} {pin}_pin 0 0", f"r{pin} {pin}_pin {pin} 1k"]
+    return lines
+
+
+def set_offset(offset, vdig):
+    return [f"alter voffset{bit} dc = {vdig * ((offset >> bit) & 1):g}" for bit in range(OFFSET_BITS)]
+
+
 def transient_deck(bench):
     lines = ["* Whole circuit under its register logic", f'.include "{bench.header}"', f'.include "{bench.netlist}"',
              f'.include "{REGISTERS}"', deck.top_level(), deck.fixture_text(bench.return_resistance, bench.vcm_offset),
-             *registers_instance(), deck.dut(), *transient(), *[line for check in CHECKS for line in probes(check)], ".end"]
+             *registers_instance(), dut(), *transient(), *[line for check in CHECKS for line in probes(check)], ".end"]
     return "\n".join(lines) + "\n"
 
 
 def static_levels(bench):
-    """The output at each check's code and trims, from static pins as the static benches set them."""
+    """The output at each check's code, trims and offset, from static pins as the static benches set them."""
     vdig = bench.digital_supply
     control = []
     for check in CHECKS:
-        control += deck.set_code(check.code, vdig) + deck.set_trims(check.trims, vdig) + ["op"]
-        control += deck.print_value(f"static_{check.name}", "v(out)")
+        control += deck.set_code(check.code, vdig) + deck.set_trims(check.trims, vdig) + set_offset(check.offset, vdig)
+        control += ["op", *deck.print_value(f"static_{check.name}", "v(out)")]
     text = deck.transistor_deck("Static outputs at the whole-circuit checks", bench.header, bench.netlist, vdig, control,
-                                return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
+                                pins=deck.code_pins() + offset_pins(), return_resistance=bench.return_resistance,
+                                vcm_offset=bench.vcm_offset, device=dut())
     found = spice.values(bench.run(text, "static"))
     return dict(zip([check.name for check in CHECKS], spice.require(found, [f"static_{check.name}" for check in CHECKS])))
 

@@ -1,5 +1,6 @@
 """Registers and shifters of the whole-circuit bench, at its step bound and at one ten times smaller."""
 
+import dataclasses
 import re
 import sys
 import time
@@ -11,14 +12,13 @@ import whole  # noqa: E402
 from dac import deck, flow, spice  # noqa: E402
 
 FINER = 10
-PINS = whole.CODE_PINS + whole.TRIM_PINS
+PINS = whole.CODE_PINS + whole.TRIM_PINS + whole.OFFSET_PINS
 
 # The registers need no settling time between loads, so the guard keeps the bench's loads, edges
 # and step bounds but spaces the loads 150 ns apart and checks 100 ns after each one.
 SPACING = 150e-9
-LOADS = [whole.Load(whole.LOADS[0].time + index * SPACING, load.code, load.leg, load.trim)
-         for index, load in enumerate(whole.LOADS)]
-CHECKS = [whole.CHECKS[0]] + [whole.Check(check.name, load.time + 100e-9, check.code, check.trims)
+LOADS = [dataclasses.replace(load, time=whole.LOADS[0].time + index * SPACING) for index, load in enumerate(whole.LOADS)]
+CHECKS = [whole.CHECKS[0]] + [dataclasses.replace(check, time=load.time + 100e-9)
                               for check, load in zip(whole.CHECKS[1:], LOADS)]
 END = LOADS[-1].time + SPACING
 
@@ -36,10 +36,12 @@ def trim_switches():
 
 
 def shifters():
-    """The 38 shifters as dac10 places them, each into its next stage.
+    """The 44 shifters as dac10 places them, each into its next stage.
 
     A code pin drives a decoder input buffer with its rail inverter, and a trim pin the gate of its
-    trim switch, with drain and source on vss so that the gate sees its whole channel."""
+    trim switch, with drain and source on vss so that the gate sees its whole channel. An offset pin
+    drives nothing yet, since the op-amp's tap switches are not in the netlist, so its shifter
+    switches faster here than it will in dac10."""
     switches = trim_switches()
     lines = []
     for pin in PINS:
@@ -47,7 +49,7 @@ def shifters():
         if pin.startswith("code"):
             lines += [f"xbuffer_{pin} {pin}_high {pin}_buffer vdd 0 thermo_decoder_input",
                       f"xrail_{pin} {pin}_buffer {pin}_rail vdd 0 thermo_decoder_rail"]
-        else:
+        elif pin.startswith("trim"):
             lines.append(f"xswitch_{pin} 0 {pin}_high 0 0 {switches[int(pin[-1])]}")
     return lines
 

@@ -47,6 +47,20 @@ def test_reset_and_load_errors_are_counted_apart():
     assert (reset_errors, load_errors) == (2, 1)
 
 
+def test_a_missed_offset_write_is_a_load_error():
+    found = settled(STATIC)
+    # offset bit 3 is the one bit that 40 sets beyond the middle code 32
+    assert whole.expected_bits(next(check for check in whole.CHECKS if check.name == "offset_up"))["offset3"] == 1
+    found["shifted_offset3_offset_up"] = 0.0
+    _, _, reset_errors, load_errors = whole.judge(found, STATIC, SUPPLY, DIGITAL)
+    assert (reset_errors, load_errors) == (0, 1)
+
+
+def test_reset_expects_the_middle_offset_code():
+    bits = whole.expected_bits(whole.CHECKS[0])
+    assert [bits[pin] for pin in whole.OFFSET_PINS] == [1, 0, 0, 0, 0, 0]
+
+
 def test_a_level_is_judged_against_half_its_own_supply():
     found = settled(STATIC)
     found["pin_code0_reset"] = 0.95
@@ -72,6 +86,9 @@ def test_the_inputs_load_each_code_and_trim_once():
     assert rising_edges(source_corners(lines, "code_load")) == sum(load.code is not None for load in whole.LOADS)
     assert rising_edges(source_corners(lines, "trim_load")) == sum(load.trim is not None for load in whole.LOADS)
     assert rising_edges(source_corners(lines, "trim_select0")) == 1
+    assert rising_edges(source_corners(lines, "offset_load")) == sum(load.offset is not None for load in whole.LOADS) == 2
+    assert rising_edges(source_corners(lines, "offset_in3")) == 1
+    assert rising_edges(source_corners(lines, "offset_in5")) == 1
     assert source_corners(lines, "rst_n")[:2] == [(0.0, 0.0), (whole.RESET_RELEASE, 0.0)]
 
 
@@ -124,7 +141,7 @@ def edges(points):
 def test_clock_and_reset_edges_lie_in_windows_and_data_moves_while_the_clock_is_low(loads):
     lines = whole.register_inputs(loads=loads)
     names = [line.split()[0][1:] for line in lines if line.startswith("v")]
-    assert len(names) == 2 + 10 + 1 + 4 + 3 + 1
+    assert len(names) == 2 + 10 + 1 + 4 + 3 + 1 + 6 + 1
     windows = whole.event_windows(loads)
     clock = source_corners(lines, "clk")
     for name in names:
@@ -185,5 +202,28 @@ def test_each_trim_pin_drives_its_own_switch():
     widths = [float(re.search(r" w=(\S+)", switches[bit])[1]) for bit in range(4)]
     assert widths == [0.5, 1, 2, 4]
     lines = whole_step.shifters()
-    assert len([line for line in lines if line.startswith("xshift_")]) == 38
+    assert len([line for line in lines if line.startswith("xshift_")]) == 44
     assert next(line for line in lines if line.startswith("xswitch_trim4_2 ")).endswith(switches[2])
+
+
+# Pins
+
+def test_the_registers_instance_has_one_net_for_every_port_bit():
+    text = (Path(__file__).resolve().parent.parent / "rtl" / "dac_registers.sv").read_text()
+    widths = [int(high) - int(low) + 1 if high else 1
+              for high, low in re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[(\d+):(\d+)\]\s+)?\w+", text, re.M)]
+    words = " ".join(line.removeprefix("+ ") for line in whole.registers_instance()).split()
+    assert words[:3] == ["xregisters", "dvdd", "0"] and words[-1] == "dac_registers"
+    assert len(words) - 4 == sum(widths) == 28 + 44
+    assert words[-7:-1] == whole.OFFSET_PINS == ["offset5", "offset4", "offset3", "offset2", "offset1", "offset0"]
+
+
+def test_the_dac_takes_the_offset_pins_after_the_trim_pins():
+    words = whole.dut().split()
+    assert words[-8:] == ["trim7_3", *whole.OFFSET_PINS, "dac10"]
+    assert len(set(words[9:-1])) == 10 + 28 + 6
+
+
+def test_the_static_offset_pins_follow_the_code():
+    assert whole.set_offset(40, 1.8) == [f"alter voffset{bit} dc = {level}" for bit, level in enumerate([0, 0, 0, 1.8, 0, 1.8])]
+    assert all(f"v{pin} {pin}_pin 0 0" in whole.offset_pins() for pin in whole.OFFSET_PINS)
