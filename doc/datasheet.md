@@ -4,7 +4,7 @@ kadran-ladder is a 10-bit voltage-output DAC for image-sensor column readout in 
 
 Each thermometer leg has a 4-bit trim at its reference end. The trim codes are found once by the trim search in dac/trim.py at 27 C, 3.3 V and dvdd 1.8 V, from the outputs of the zero code, each binary bit and each thermometer code, and then written into the register logic.
 
-The code and the seven trims are held by dac_registers, a small block of sky130hd cells on the 1.8 V core supply dvdd. Each of its 38 outputs reaches the analog macro through its own level shifter from dvdd to vdd.
+The code, the seven trims and the op-amp's 6-bit offset trim are held by dac_registers, a small block of sky130hd cells on the 1.8 V core supply dvdd. Each of its outputs reaches the analog macro through its own level shifter from dvdd to vdd.
 
 ## Ports
 
@@ -33,13 +33,15 @@ The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
 | rst_n | input | asynchronous reset, asserted low |
 | code_in[9:0], code_load | input | next code and its load enable |
 | trim_in[3:0], trim_select[2:0], trim_load | input | next trim, its leg (1 to 7), and its load enable |
+| offset_in[5:0], offset_load | input | next offset trim and its load enable |
 | code[9:0], trim1[3:0] to trim7[3:0] | output | to the code and trim pins of dac10 |
+| offset[5:0] | output | to the offset pins of dac10 (offset5 to offset0), middle code 32 |
 
 ## Operation
 
-While rst_n is low the code is 0 and every trim is 7, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states and the output sits anywhere between about 1.4 and 2.4 V until then. On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg, and code and trim can be written on the same edge.
+While rst_n is low the code is 0, every trim is 7 and the offset is 32, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states and the output sits anywhere between about 1.4 and 2.4 V until then. On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg. On a rising edge with offset_load high the offset register takes offset_in. The three loads are independent, so any of them can be written on the same edge.
 
-The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 84 cells: 17 flops with reset, 21 with set for the trim bits at 1, 38 multiplexers, 7 decode gates and a buffer. Routed, with its port buffers and taps, it is 213 cells with 2380 um2 of cell area on a die of 3977 um2 (logic_flow bench, CI run of commit f775889).
+The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 97 cells: 22 flops with reset, 22 with set for the trim and offset bits at 1, 44 multiplexers, 7 decode gates and 2 buffers. Routed, with its port buffers and taps, it is 247 cells with 2781 um2 of cell area on a die of 4551 um2 (`signoff sim signoff/dac.toml logic_flow` on commit 9f16a37).
 
 Each switch pair is driven by a make-before-break driver in the decoder, whose high level is the gate rail vgate rather than vdd. The rail is vdd through 132 kOhm of res_high_po into 20 pF of MIM capacitance, a corner near 60 kHz, and the eight always-on feedback switches take their gates from it too. Every switch that conducts couples its gate into the summing node, so without the rail vdd ripple near 1 MHz reached the output 36.8 to 37.9 dB down at full scale (supply_rejection bench at the five corners on commit 77cc522, extracted core). A full-scale code change draws about 1.6 pC from the rail, and the steps bench reports how far it sags (doc/notes/supply-rejection-gate-rail.md). It recovers with a 2.6 us time constant, and the settling rows of the steps bench run with the rail in place.
 
