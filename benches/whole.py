@@ -6,13 +6,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dac import deck, flow, ladder, spice  # noqa: E402
+from dac import deck, flow, ladder, spice, trim  # noqa: E402
 
 REGISTERS = deck.ROOT / "build" / "logic" / "dac_registers.spice"
 LSB = 1.0 / ladder.CODES
 NOMINAL = [7] * ladder.LEGS
-OFFSET_BITS = 6
-OFFSET_MIDDLE = 32
+OFFSET_BITS = deck.OFFSET_BITS
+OFFSET_MIDDLE = trim.OFFSET_NOMINAL
 EDGE = 5e-9
 RESET_RELEASE = 0.5e-6
 # data and enables lead the clock's rising edge and stay past its falling edge
@@ -183,26 +183,10 @@ def probes(check):
     return lines
 
 
-def dut():
-    """dac10 with its offset pins after trim7_3."""
-    return "xdut vdd dvdd 0 vref vcm vret ibias out " + " ".join(CODE_PINS + TRIM_PINS + OFFSET_PINS) + " dac10"
-
-
-def offset_pins():
-    lines = []
-    for pin in OFFSET_PINS:
-        lines += [f"v{pin} {pin}_pin 0 0", f"r{pin} {pin}_pin {pin} 1k"]
-    return lines
-
-
-def set_offset(offset, vdig):
-    return [f"alter voffset{bit} dc = {vdig * ((offset >> bit) & 1):g}" for bit in range(OFFSET_BITS)]
-
-
 def transient_deck(bench):
     lines = ["* Whole circuit under its register logic", f'.include "{bench.header}"', f'.include "{bench.netlist}"',
              f'.include "{REGISTERS}"', deck.top_level(), deck.fixture_text(bench.return_resistance, bench.vcm_offset),
-             *registers_instance(), dut(), *transient(), *[line for check in CHECKS for line in probes(check)], ".end"]
+             *registers_instance(), deck.dut(), *transient(), *[line for check in CHECKS for line in probes(check)], ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -211,11 +195,10 @@ def static_levels(bench):
     vdig = bench.digital_supply
     control = []
     for check in CHECKS:
-        control += deck.set_code(check.code, vdig) + deck.set_trims(check.trims, vdig) + set_offset(check.offset, vdig)
+        control += deck.set_code(check.code, vdig) + deck.set_trims(check.trims, vdig) + deck.set_offset(check.offset, vdig)
         control += ["op", *deck.print_value(f"static_{check.name}", "v(out)")]
     text = deck.transistor_deck("Static outputs at the whole-circuit checks", bench.header, bench.netlist, vdig, control,
-                                pins=deck.code_pins() + offset_pins(), return_resistance=bench.return_resistance,
-                                vcm_offset=bench.vcm_offset, device=dut())
+                                return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     found = spice.values(bench.run(text, "static"))
     return dict(zip([check.name for check in CHECKS], spice.require(found, [f"static_{check.name}" for check in CHECKS])))
 

@@ -115,15 +115,14 @@ def fixture_text(return_resistance, vcm_offset=0.0):
 
 
 def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None, return_resistance=1.0, vcm_offset=0.0,
-                    trims=None, klu=True, device=None):
+                    trims=None, klu=True):
     """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts.
     pins are the code pins' cards, by default static sources that set_code alters, and trims the trim pins' cards,
-    by default benches/fixture_trim.spice. klu=False keeps ngspice's default solver, which .noise needs.
-    device is the DAC's instance line, by default that of dut()."""
+    by default benches/fixture_trim.spice. klu=False keeps ngspice's default solver, which .noise needs."""
     fixture = fixture_text(return_resistance, vcm_offset)
     trims = (BENCHES / "fixture_trim.spice").read_text() if trims is None else trims
     lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', PRECISION + (" klu" if klu else ""),
-             top_level(), fixture, trims, *(code_pins() if pins is None else pins), device or dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
+             top_level(), fixture, trims, *(code_pins() if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -37,10 +37,10 @@ def levels(parameters, trim_codes, folder, name, offset_code=OFFSET_NOMINAL, env
     return found
 
 
-def outputs(parameters, settings, folder, name, environment=None, probe="v(out)", offset_code=OFFSET_NOMINAL, **pins):
-    """The probed voltage at each (code, trim codes) setting, in order, the op-amp at offset_code."""
+def outputs(parameters, settings, folder, name, environment=None, probe="v(out)", **pins):
+    """The probed voltage at each (code, trim codes, offset code) setting, in order."""
     control = ["set wr_singlescale", "set appendwrite", f"shell rm -f {name}.txt"]
-    for code, trims in settings:
+    for code, trims, offset_code in settings:
         control += model_trims(trims, offset_code) + model_code(code) + ["op", f"wrdata {name}.txt {probe}"]
     spice.run(model_deck(f"Network model, {name}", parameters, control, **pins), folder, name, environment=environment)
     found = read_columns(folder / f"{name}.txt", 2)[:, -1]

@@ -262,3 +262,37 @@ Headroom. The first-stage output sits at the output NMOS's gate voltage, lowest 
 Stability. The Miller capacitor and the nulling resistor stay, so the unity-gain frequency (gm_main over Cc) stays near 3 MHz at ss_hot. The dominant pole moves down with the first stage's higher resistance, which changes nothing above it. The cascode mirror adds the node at the cascode gates, driven through the 20 kOhm resistor, and shorter loads move the mirror pole up, so the mirror's pole-zero pair is expected to cost no more than today's. The trim pair adds about 0.1 pF to the pair's drains, which sit at about 1/gm of the cascodes. Both phase margins are checked at every corner, at code 0 and full scale.
 
 Rows, all our own in signoff/dac.toml: the trimmed offset from the model extraction at most 0.25 mV at every corner over 20 samples and at tt over 60; the offset trim's range (at least 3 mV either way of code 32) and largest step (at most 0.15 mV) from a block bench at every corner; the op-amp gain at least 84 dB beside the locked 72 dB; and the stretch row of trimmed INL over the 60 samples at tt at most 0.25 LSB.
+
+Review of the offset-trim and gain plan
+---------------------------------------
+
+One reviewer who had no part in the plan read the specification, the architecture and the plan above, and ran the op-amp alone in a deck of their own at the five corners (feedback and ladder as 10 kOhm resistors, 1.3 pF on the summing node, 10 pF load, the kit's mismatch model). By the time of those runs the netlist already carried the scheme, so some cases are on the netlist rather than the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 29 29
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The tap string runs from vret to vref and nothing opens it, so it would keep drawing about 1 uA from each pin in a power-down whose vret and vref currents must each stay under 1 uA (1.16 uA at ff and -40 C).
+     - serious
+     - Open until the power modes land. The string's foot then hangs on the ladder side of the series switch that stops the ladder's 100 uA, which costs delta about 0.05 %.
+     - The power-down rows of the power-modes bench, which does not exist yet.
+   * - T2
+     - The first netlist's string (1p41 units at l = 3.9 um, 1178 Ohm each) gave delta = 1.166 mV and, with a gm ratio of 0.129 rather than 1/8, a step of 0.151 mV at ss and -40 C with no mismatch, and up to 0.166 mV over 60 samples.
+     - serious
+     - String units of res_high_po_2p85 at l = 6.5 um (about 0.9 kOhm) over four 0p35 foot units of l = 236 um, about 1 uA (doc/notes/offset-trim-drift.md).
+     - Rows offset_trim_up, offset_trim_down, offset_trim_step and offset_trim_wrong_steps at every corner. ``sim offset_trim`` at the five corners gives 0.108 to 0.116 mV a step and at least 3.34 mV either way.
+   * - T3
+     - delta drifts, because each res_high_po has a head resistance with no temperature coefficient, about half of a short unit and none of the long foot. The plan's 450 Ohm unit gives -2.7 % from 27 to 125 C, 126 uV on a full-range correction, against the plan's 20 uV.
+     - minor
+     - Wide units, whose head is about 12 % of each. The plan's claim that delta holds over temperature is replaced by the measured drift.
+     - ``sim offset_trim tt --samples 60 --at temp=-40,27,125``: the mean span moves 0.4 % from 27 to 125 C, and the trimmed offset changes by at most 0.076 mV, as much as the untrimmed one does (doc/notes/offset-trim-drift.md). Rows offset_trimmed and offset_trimmed_60.
+
+The reviewer checked and found to hold: every device at least 0.17 V out of triode at ss, -40 C, 3.0 V and at ff, 125 C, 3.6 V, full scale (first-stage output 0.827 V); a gain of 95.8 dB at ff, 125 C against 78.6 dB for the old op-amp in the same load; phase margins at least the old op-amp's at every corner and both codes, the least 71.9 degrees; a trim range of at least 3.25 mV either way over 20 samples; a worst trimmed offset of 0.135 mV over 60 samples at tt; an untrimmed offset sigma of 0.69 mV; the trim pair's current density and its own 0.19 mV of offset sigma; and 244 uA of supply current at tt and full scale. Noise, slewing, settling and start-up were not checked by the reviewer, and are covered by the noise, steps and settling rows.
+
+Two details were built differently from the plan. The tree switches are PMOS in an n-well tied to vret, where the taps leave them no body effect, rather than NMOS with their body on vss. And the string carries about 1 uA rather than 2 uA.

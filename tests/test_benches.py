@@ -73,26 +73,49 @@ def test_trim_log_without_analysis_or_supply_is_refused():
 
 # op-amp fit of the model extraction
 
-def opamp_points(gain, offset, common=1.4):
+def opamp_points(gain, offset, common=1.4, step=0.11e-3):
+    """The extraction's printed values for an op-amp of the given gain and offset at the applied offset code, whose
+    trim moves the output at code 0 by step a code from -32 steps to +31 steps."""
     values = {}
     for code in extract.OPAMP_CODES:
         out = 1.4 + code * LSB
         summing = common + offset - out / gain
         values |= {f"opamp_out_{code}": out, f"opamp_sum_{code}": summing,
-                   f"opamp_vcm_{code}": common, f"opamp_load_{code}": code * 1e-7}
+                   f"opamp_vcm_{code}": common, f"opamp_vret_{code}": common - 1e-4, f"opamp_load_{code}": code * 1e-7}
+    values |= {"offset_end_0": -32 * step, "offset_end_63": 31 * step}
     return values
 
 
 @pytest.mark.parametrize("gain, offset", [(2e4, 1e-3), (2e4, -2e-3), (4e3, 0.5e-3)])
 def test_opamp_fit_returns_the_gain_and_offset_it_was_given(gain, offset):
-    found = extract.opamp(opamp_points(gain, offset))
+    found = extract.opamp(opamp_points(gain, offset), 32)
     assert found["gain"] == pytest.approx(gain, rel=1e-6)
     assert found["vos"] == pytest.approx(offset, abs=1e-9)
+    assert found["offset_step"] == pytest.approx(0.11e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset_code", [40, 20])
+def test_model_offset_at_the_middle_code_steps_back_from_the_applied_code(offset_code):
+    found = extract.opamp(opamp_points(2e4, 0.2e-3, step=0.1e-3), offset_code)
+    assert found["vos"] == pytest.approx(0.2e-3 - 0.1e-3 * (offset_code - 32), abs=1e-9)
 
 
 def test_opamp_fit_refuses_a_negative_gain():
     with pytest.raises(MeasurementError):
-        extract.opamp(opamp_points(-2e4, 1e-3))
+        extract.opamp(opamp_points(-2e4, 1e-3), 32)
+
+
+@pytest.mark.parametrize("step", [-0.1e-3, 0.0, float("nan")])
+def test_opamp_fit_refuses_an_offset_trim_that_does_not_rise(step):
+    with pytest.raises(MeasurementError):
+        extract.opamp(opamp_points(2e4, 1e-3, step=step), 32)
+
+
+def test_trimmed_offset_is_taken_against_vret():
+    values = opamp_points(2e4, 1e-3)
+    assert extract.trimmed_offset(values) == pytest.approx(1e-4, abs=1e-12)
+    values["opamp_vret_0"] = 1.4012
+    assert extract.trimmed_offset(values) == pytest.approx(-1.2e-3, abs=1e-12)
 
 
 # post scripts of the benches
@@ -309,7 +332,8 @@ def test_perimeter_capacitance_goes_on_both_ends_of_each_unit_only():
 
 # top level and its pins
 
-PINS = [f"code{bit}" for bit in range(9, -1, -1)] + [f"trim{leg}_{bit}" for leg in range(1, 8) for bit in range(4)]
+PINS = ([f"code{bit}" for bit in range(9, -1, -1)] + [f"trim{leg}_{bit}" for leg in range(1, 8) for bit in range(4)]
+        + [f"offset{bit}" for bit in range(5, -1, -1)])
 
 
 def subcircuit(text, name):
@@ -327,15 +351,16 @@ def test_every_code_and_trim_pin_reaches_its_block_through_one_shifter():
     lines = subcircuit((ROOT / "circuits/dac10.spice").read_text(), "dac10_loop")
     assert lines[0].split()[2:5] == ["vdd", "dvdd", "vss"]
     shifters = instances(lines, "level_shifter")
-    assert len(shifters) == 38
+    assert len(shifters) == 44
     assert all(words[1:4] == ["vdd", "dvdd", "vss"] and len(words) == 7 for words in shifters)
     assert sorted(words[4] for words in shifters) == sorted(PINS)
     shifted = {words[4]: words[5] for words in shifters}
-    assert len(set(shifted.values())) == 38 and not set(shifted.values()) & set(PINS)
-    (decoder,), (core,) = instances(lines, "thermo_decoder"), instances(lines, "dac_core")
+    assert len(set(shifted.values())) == 44 and not set(shifted.values()) & set(PINS)
+    (decoder,), (core,), (opamp,) = (instances(lines, cell) for cell in ("thermo_decoder", "dac_core", "opamp"))
     assert decoder[3:13] == [shifted[pin] for pin in PINS[:10]]
-    assert core[-29:-1] == [shifted[pin] for pin in PINS[10:]]
-    assert not (set(decoder) | set(core)) & set(PINS)
+    assert core[-29:-1] == [shifted[pin] for pin in PINS[10:38]]
+    assert opamp[-7:-1] == [shifted[pin] for pin in PINS[38:]]
+    assert not (set(decoder) | set(core) | set(opamp)) & set(PINS)
 
 
 def test_every_deck_gives_the_dac_its_dvdd_pin():

@@ -53,14 +53,18 @@ def test_return_resistance_moves_inl_as_the_ratio_model_says(tmp_path, environme
 
 
 def measurement_from_model(parameters, folder, environment, name, **pins):
-    settings = [(code, [7] * 7) for code in trim.measured_codes()]
-    settings += [(ladder.SEGMENT, [code] + [7] * 6) for code in range(trim.TRIM_CODES)]
+    middle = trim.OFFSET_NOMINAL
+    settings = [(code, [7] * 7, middle) for code in trim.measured_codes()]
+    settings += [(ladder.SEGMENT, [code] + [7] * 6, middle) for code in range(trim.TRIM_CODES)]
+    settings += [(0, [7] * 7, offset) for offset in range(trim.OFFSET_CODES)]
     found = model.outputs(parameters, settings, folder, name, environment=environment, **pins)
     vret, vcm = (model.outputs(parameters, settings[:2], folder, f"{name}_{pin}", environment=environment,
                                probe=f"v({pin})", **pins)[0] for pin in ("vret", "vcm"))
     count = len(trim.measured_codes())
     return trim.Measurement(vret=vret, vcm=vcm, outputs=dict(zip(trim.measured_codes(), found[:count])),
-                            leg_table=list(found[count:]), return_resistance=pins.get("vret_resistance", 1.0))
+                            leg_table=list(found[count:count + trim.TRIM_CODES]),
+                            offset_table=list(found[count + trim.TRIM_CODES:] - vret),
+                            return_resistance=pins.get("vret_resistance", 1.0))
 
 
 @pytest.mark.parametrize("offset", [1e-3, -1e-3, 3e-3, -3e-3])
@@ -68,7 +72,11 @@ def test_picker_keeps_the_nominal_code_on_an_ideal_ladder_with_offset(tmp_path, 
     measurement = measurement_from_model(model.ideal_parameters(vos=offset), tmp_path, environment, "picker")
     # the model's vret pin sits 1 Ohm x 100 uA below its source at code 0
     assert trim.offset(measurement) == pytest.approx(offset + 100e-6, abs=2e-6)
-    assert trim.search(measurement).codes == [7] * 7
+    result = trim.search(measurement)
+    assert result.codes == [7] * 7
+    # the model's trim steps 0.11 mV a code, so the code undoes the offset to within half a step
+    assert result.offset_code == trim.OFFSET_NOMINAL - round((offset + 100e-6) / 0.11e-3)
+    assert abs(result.offset_residual) <= 0.055e-3 + 1e-9
 
 
 def test_vcm_above_vret_acts_as_an_offset_in_the_model(tmp_path, environment):
@@ -86,10 +94,13 @@ def test_picker_keeps_the_nominal_code_with_vcm_above_vret(tmp_path, environment
     assert trim.search(measurement).codes == [7] * 7
 
 
+OFFSET_TABLE = [1e-4 * (code - 40) for code in range(64)]
+
+
 def synthetic(zero, vret, vcm, return_resistance=1.0):
     outputs = {code: zero + code * LSB for code in trim.measured_codes()}
     return trim.Measurement(vret=vret, vcm=vcm, outputs=outputs, leg_table=[zero + 128 * LSB] * 16,
-                            return_resistance=return_resistance)
+                            offset_table=OFFSET_TABLE, return_resistance=return_resistance)
 
 
 def test_offset_is_taken_against_vret_not_vcm():
@@ -129,10 +140,46 @@ def test_nan_output_fails():
     outputs = {code: 1.4 + code * LSB for code in trim.measured_codes()}
     outputs[64] = float("nan")
     with pytest.raises(ValueError):
-        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16)
+        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16, offset_table=OFFSET_TABLE)
 
 
 def test_missing_code_fails():
     outputs = {code: 1.4 + code * LSB for code in trim.measured_codes() if code != 256}
     with pytest.raises(ValueError):
-        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16)
+        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16, offset_table=OFFSET_TABLE)
+
+
+@pytest.mark.parametrize("table, code", [([abs(code - 40) * 1e-4 + 1e-5 for code in range(64)], 40),
+                                         ([1e-4 * (code - 20.4) for code in range(64)], 20),
+                                         ([1e-4 * (code - 20.6) for code in range(64)], 21)])
+def test_offset_code_is_the_one_nearest_vret(table, code):
+    assert trim.pick_offset(table) == code
+
+
+def test_offset_table_of_the_wrong_length_fails():
+    outputs = {code: 1.4 + code * LSB for code in trim.measured_codes()}
+    with pytest.raises(ValueError):
+        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16, offset_table=OFFSET_TABLE[:63])
+
+
+def test_nan_in_the_offset_table_fails():
+    outputs = {code: 1.4 + code * LSB for code in trim.measured_codes()}
+    table = list(OFFSET_TABLE)
+    table[12] = float("nan")
+    with pytest.raises(ValueError):
+        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16, offset_table=table)
+
+
+def test_offset_code_at_a_range_end_is_reported():
+    measurement = synthetic(1.4, vret=1.4, vcm=1.4)
+    measurement.offset_table = [1e-4 * (code + 5) for code in range(64)]
+    result = trim.search(measurement)
+    assert result.offset_code == 0 and "offset" in result.at_range_end
+
+
+def test_residual_offset_adds_its_share_through_gout():
+    measurement = synthetic(1.4, vret=1.4, vcm=1.4)
+    term = trim.residual_term(measurement, 1e-3)
+    assert term[0] == 0.0
+    assert term[128] == pytest.approx(1e-3 / 8, rel=1e-9)
+    assert term[512] == pytest.approx(4e-3 / 8, rel=1e-9)

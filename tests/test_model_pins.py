@@ -34,8 +34,8 @@ def uneven_parameters():
     return parameters
 
 
-SETTINGS = [(0, [7] * 7), (1, [0, 15, 7, 8, 3, 12, 5]), (677, [0, 15, 7, 8, 3, 12, 5]),
-            (384, [15, 0, 9, 6, 7, 1, 14]), (1023, [15, 0, 9, 6, 7, 1, 14])]
+SETTINGS = [(0, [7] * 7, 32), (1, [0, 15, 7, 8, 3, 12, 5], 0), (677, [0, 15, 7, 8, 3, 12, 5], 63),
+            (384, [15, 0, 9, 6, 7, 1, 14], 21), (1023, [15, 0, 9, 6, 7, 1, 14], 42)]
 
 
 @pytest.mark.parametrize("dvdd", [1.8, 1.62])
@@ -50,7 +50,7 @@ def test_pin_view_equals_the_static_model(tmp_path, environment, dvdd):
 
 def threshold_outputs(folder, environment, dvdd, pin, code, trims, name):
     """Output with one pin at 0, 1 mV below half of dvdd, 1 mV above, and at dvdd."""
-    control = bench.deck.set_trims(trims, dvdd) + bench.deck.set_code(code, dvdd)
+    control = bench.deck.set_trims(trims, dvdd) + bench.deck.set_offset(32, dvdd) + bench.deck.set_code(code, dvdd)
     for index, level in enumerate((0.0, dvdd / 2 - 1e-3, dvdd / 2 + 1e-3, dvdd)):
         control += [f"alter v{pin} dc = {level:.6f}", "op", *bench.deck.print_value(f"out_{index:04d}", "v(out)")]
     text = bench.pins_deck(name, model.ideal_parameters(), dvdd, control, **PINS_IDEAL)
@@ -71,6 +71,14 @@ def test_trim_pin_reads_high_just_above_half_dvdd(tmp_path, environment):
     assert above == pytest.approx(high, abs=1e-9)
     # code 15 on leg 1 against code 7 lowers the leg by about 0.5 %, so its share rises
     assert 0.3 * LSB < above - below < 1.5 * LSB
+
+
+def test_offset_pin_reads_high_just_above_half_dvdd(tmp_path, environment):
+    low, below, above, high = threshold_outputs(tmp_path, environment, 1.8, "offset5", 0, [7] * 7, "offset5")
+    assert below == pytest.approx(low, abs=1e-9)
+    assert above == pytest.approx(high, abs=1e-9)
+    # offset5 alone is 32 steps of the model's 0.11 mV, at code 0 with no current in Rf
+    assert above - below == pytest.approx(32 * 0.11e-3, abs=1e-7)
 
 
 def test_largest_error_in_either_order():

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import whole  # noqa: E402
 import whole_step  # noqa: E402
-from dac import spice  # noqa: E402
+from dac import deck, spice  # noqa: E402
 
 SUPPLY, DIGITAL = 3.3, 1.8
 
@@ -219,11 +219,12 @@ def test_the_registers_instance_has_one_net_for_every_port_bit():
 
 
 def test_the_dac_takes_the_offset_pins_after_the_trim_pins():
-    words = whole.dut().split()
+    words = deck.dut().split()
     assert words[-8:] == ["trim7_3", *whole.OFFSET_PINS, "dac10"]
     assert len(set(words[9:-1])) == 10 + 28 + 6
 
 
 def test_the_static_offset_pins_follow_the_code():
-    assert whole.set_offset(40, 1.8) == [f"alter voffset{bit} dc = {level}" for bit, level in enumerate([0, 0, 0, 1.8, 0, 1.8])]
-    assert all(f"v{pin} {pin}_pin 0 0" in whole.offset_pins() for pin in whole.OFFSET_PINS)
+    assert deck.set_offset(40, 1.8) == [f"alter voffset{bit} dc = {level:g}" for bit, level in enumerate([0, 0, 0, 1.8, 0, 1.8])]
+    fixture = (deck.BENCHES / "fixture_trim.spice").read_text()
+    assert all(f"v{pin} {pin}_pin 0 " in fixture and f"r{pin} {pin}_pin {pin} 1k" in fixture for pin in whole.OFFSET_PINS)
