@@ -1,6 +1,6 @@
 # kadran-ladder
 
-A 10-bit trimmed R-2R DAC for image-sensor column readout in SKY130 (sky130A). An inverted, segmented ladder of res_high_po resistors steers a constant 100 uA reference current into the summing node of a two-stage Miller op-amp or away to the return pin. Seven thermometer legs carry code[9:7] and a 7-bit binary R-2R segment carries code[6:0]. Each thermometer leg has a 4-bit trim at its reference end. The code and the seven trims are held by a small register block of sky130hd cells on the 1.8 V supply dvdd, and each of its 38 outputs reaches the analog macro through a level shifter to vdd. The output runs from vcm = 1.4 V to 2.399 V in steps of 0.977 mV into 10 pF.
+A 10-bit trimmed R-2R DAC for image-sensor column readout in SKY130 (sky130A). An inverted, segmented ladder of res_high_po resistors steers a constant 100 uA reference current into the summing node of a two-stage Miller op-amp or away to the return pin. Seven thermometer legs carry code[9:7] and a 7-bit binary R-2R segment carries code[6:0]. Each thermometer leg has a 4-bit trim at its reference end, and the op-amp has a 6-bit offset trim whose correction is a ratio of resistors. The op-amp's first stage is a cascoded PMOS pair into a wide-swing cascode mirror. The code, the seven trims and the offset trim are held by a small register block of sky130hd cells on the 1.8 V supply dvdd, and each of its 44 outputs reaches the analog macro through a level shifter to vdd. The output runs from vcm = 1.4 V to 2.399 V in steps of 0.977 mV into 10 pF.
 
 ```
              vref (0.4 V)
@@ -18,8 +18,9 @@ A 10-bit trimmed R-2R DAC for image-sensor column readout in SKY130 (sky130A). A
                   |                                        |
         vcm --(+) |                                        |
              [ two-stage Miller op-amp ]-------------------+---- out (1.4 to 2.4 V, 10 pF)
-                  ^
-   registers (dvdd) -> 38 level shifters (dvdd to vdd) -> code[9:7] -> [ 3-to-7 decoder ] -> [ make-before-break drivers ] -> switch pairs
+                  ^   ^
+                  |   +-- offset[5:0] -> [ trim pair on two taps of a vret-to-vref string ]
+   registers (dvdd) -> 44 level shifters (dvdd to vdd) -> code[9:7] -> [ 3-to-7 decoder ] -> [ make-before-break drivers ] -> switch pairs
                                                          -> code[6:0] ------------------------------------------>
                                                          -> trim1..7 -> trim switches
 ```
@@ -32,9 +33,9 @@ The analog macro dac10 takes its references from the bench or the chip as follow
 |---|---|---|---|
 | vdd | 3.0 to 3.6 V | | row supply_current below |
 | dvdd | 1.62 to 1.98 V | | leakage only when static |
-| vref | 0.4 V | at most 10 Ohm (about 1 LSB of gain error each 10 Ohm) | 100 uA, constant |
-| vcm | 1.4 V, within +-3 mV of vret | | none |
-| vret | 1.4 V | at most 1 Ohm with its wiring | 0 to 100 uA with the code |
+| vref | 0.4 V | at most 10 Ohm (about 1 LSB of gain error each 10 Ohm) | 100 uA and about 1 uA of the offset-trim string, constant |
+| vcm | 1.4 V, within +-1.5 mV of vret at the trim and +-3 mV after it | | none |
+| vret | 1.4 V | at most 1 Ohm with its wiring | 0 to 100 uA with the code, and about 1 uA of the offset-trim string |
 | ibias | 10 uA | | 10 uA |
 
 ## Results

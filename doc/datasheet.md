@@ -2,7 +2,7 @@
 
 kadran-ladder is a 10-bit voltage-output DAC for image-sensor column readout in SKY130. A segmented, inverted R-2R ladder of res_high_po (R = 40 kOhm) steers a constant 100 uA drawn from vref into the summing node of a two-stage Miller op-amp or away to vret. Code[9:7] drives seven thermometer legs through a static 3-to-7 decoder, and code[6:0] drives a 7-bit binary segment. The feedback resistor is eight copies of a thermometer leg, so the output is vcm + 1 V x code / 1024.
 
-Each thermometer leg has a 4-bit trim at its reference end. The trim codes are found once by the trim search in dac/trim.py at 27 C, 3.3 V and dvdd 1.8 V, from the outputs of the zero code, each binary bit and each thermometer code, and then written into the register logic.
+Each thermometer leg has a 4-bit trim at its reference end, and the op-amp has a 6-bit offset trim. The offset trim is a small PMOS pair beside the input pair, at an eighth of its size and current, whose gates take two taps of a res_high_po string from vret to vref. The code sets the voltage between the taps to (code - 32) times about 0.9 mV, which the pair refers to the input as about 0.11 mV a step, so the correction is a ratio of resistors times vret - vref and a ratio of two pairs at one current density, and it holds over temperature (doc/notes/offset-trim-drift.md). The trim codes are found once by the trim search in dac/trim.py at 27 C, 3.3 V and dvdd 1.8 V, from the outputs of the zero code at every offset code, each binary bit and each thermometer code, and then written into the register logic.
 
 The code, the seven trims and the op-amp's 6-bit offset trim are held by dac_registers, a small block of sky130hd cells on the 1.8 V core supply dvdd. Each of its outputs reaches the analog macro through its own level shifter from dvdd to vdd.
 
@@ -15,12 +15,13 @@ The analog macro dac10:
 | vdd | supply | 3.0 to 3.6 V | | analog, decoder and level-shifter supply |
 | dvdd | supply | 1.62 to 1.98 V | | input side of the level shifters |
 | vss | ground | 0 V | | ground and substrate |
-| vref | input | 0.4 V | at most 10 Ohm | top of the ladder, sinks a constant 100 uA |
-| vcm | input | 1.4 V, within +-3 mV of vret | | op-amp non-inverting input, no DC current |
-| vret | input | 1.4 V | at most 1 Ohm with its wiring | return of the steered-away current (0 to 100 uA with the code), and the switches' isolated p-well and deep n-well |
+| vref | input | 0.4 V | at most 10 Ohm | top of the ladder, sinks a constant 100 uA and about 1 uA from the offset-trim string |
+| vcm | input | 1.4 V, within +-1.5 mV of vret at the trim and +-3 mV after it | | op-amp non-inverting input, no DC current |
+| vret | input | 1.4 V | at most 1 Ohm with its wiring | return of the steered-away current (0 to 100 uA with the code), top of the offset-trim string (about 1 uA), the switches' isolated p-well and deep n-well, and the n-well of the offset-trim switches |
 | ibias | input | 10 uA | | bias current into a diode-connected NMOS |
 | code[9:0] | input | dvdd CMOS, static | | through level shifters, code[9:7] to the decoder, code[6:0] to the binary legs |
 | trim1[3:0] to trim7[3:0] | input | dvdd CMOS, static | | through level shifters, trim of each thermometer leg, nominal code 7 |
+| offset[5:0] | input | dvdd CMOS, static | | through level shifters, op-amp offset trim, middle code 32 |
 | out | output | 1.400 to 2.399 V | | buffered output for 10 pF |
 
 The source limits come from runs at tt on the extracted core (commit 1dbc279). vref carries a constant 100 uA, so its source resistance is a gain error only: the full-scale error was -0.29, -1.24, -2.18 and -4.99 mV with 0, 10, 20 and 50 Ohm, about 1 LSB for every 10 Ohm (`signoff sim signoff/dac.toml transfer --corner tt --at reference_resistance=0.001,10,20,50`). vret carries 0 to 100 uA with the code, and its drop meets the ladder's code-dependent output conductance as an offset does. Over four mismatch samples the worst trimmed INL was 0.177, 0.188, 0.198 and 0.236 LSB with 0, 1, 2 and 5 Ohm (`signoff sim signoff/dac.toml linearity --corner tt --samples 4 --at return_resistance=0.001,1,2,5`), so we keep vret at 1 Ohm with its wiring, as the bench drives it. A difference between vcm and vret acts as op-amp offset. Over the same four samples the worst trimmed INL was 0.342 and 0.638 LSB with vcm 1 and 3 mV above vret, and 0.225 and 0.471 LSB with vcm 1 and 3 mV below, against 0.188 LSB with vcm = vret, and the worst DNL was 0.345 LSB, 3 mV above (`... linearity --corner tt --samples 4 --at vcm_offset=-3m,-1m,1m,3m`). So +-3 mV keeps INL within its limit of 1 LSB, and the stretch goal of 0.5 LSB needs about +-1 mV.
@@ -67,7 +68,7 @@ The table gives each characteristic with its limit, which holds at every corner 
 | INL after trim | model, 20 mismatch samples a corner | at most 1 LSB (S), goal 0.5 LSB (S) |
 | DNL after trim | model, 20 mismatch samples a corner | at most 0.5 LSB (S) |
 | INL with every trim at 7 | model, 20 mismatch samples a corner | reported (S) |
-| INL and DNL after trim, 60 samples | model, tt | at most 1 and 0.5 LSB (P) |
+| INL and DNL after trim, 60 samples | model, tt | at most 1 and 0.5 LSB (P), INL goal 0.25 LSB (P) |
 | Model against transistors | INL over all codes, 2 samples | at most 0.25 LSB (S) |
 | Pin-driven model against transistors | transfer codes, pins at dvdd | at most 0.25 LSB (P) |
 | Endpoint error at the major carries | whole DAC through its decoder | at most 0.5 LSB (S) |
@@ -75,9 +76,14 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Output at code 0 less vcm | | -5 to 5 mV (P) |
 | Output at code 1023 less vcm + 1023/1024 V | | -5 to 5 mV (P) |
 | Settling, code 0 to 512, within 0.5 LSB | 10 pF | at most 2 us (S) |
-| Op-amp DC gain | ladder and Rf as load, code 1023 | at least 72 dB (S) |
+| Op-amp DC gain | ladder and Rf as load, code 1023 | at least 72 dB (S), at least 84 dB (P) |
 | Loop phase margin | 10 pF, code 0 / code 1023 | at least 55 degrees (S) |
-| Op-amp saturation margin | tail, pair and cascodes, code 0 | at least 0.1 V (P) |
+| Op-amp saturation margin | tails, input and trim pairs, cascodes and mirror, codes 0 and 1023 | at least 0.1 V (P) |
+| Offset trim range | output at code 0, offset code 63 above and code 0 below code 32, op-amp alone | at least 3 mV (P) |
+| Offset trim step | adjacent offset codes, in magnitude | at most 0.15 mV (P) |
+| Offset steps that fail to raise the output | adjacent offset codes | none (P) |
+| Trimmed offset, output less vret at code 0 | trim codes from 27 C and 3.3 V, 20 mismatch samples a corner and 60 at tt | at most 0.25 mV (P) |
+| Untrimmed offset | 27 C and 3.3 V, 60 samples at tt | reported (P) |
 | vdd current | code 1023, vref excluded | at most 500 uA (S) |
 | Trim range of a leg | code 0 above and code 15 below code 7 | at least 0.5 % (P) |
 | Trim step | adjacent codes, in magnitude | at most 0.1 % (P) |
@@ -90,7 +96,7 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Settling within 0.5 LSB | 0 to 1023, 1023 to 0, 511 to 512 and 512 to 511 through the decoder, 10 pF | at most 2 us (P) |
 | Glitch impulse at the major carry | 511 to 512 and 512 to 511, 10 pF | goal 100 pV s (P) |
 | Gate rail droop | full-scale step either way | reported (P) |
-| Whole circuit, output against its static value | registers load 0, 1023, 512, 0 and a trim | at most 0.5 LSB (P) |
+| Whole circuit, output against its static value | registers load 0, 1023, a trim, an offset code, 512 and 0 | at most 0.5 LSB (P) |
 | Whole circuit, wrong register or shifter outputs | after reset and after each load | none (P) |
 | Registers and shifters alone, outputs that differ with a ten times smaller time step | the whole circuit's loads | none (P) |
 | Register logic, testbench failures and unknown outputs after reset | Icarus | none (S) |
@@ -154,6 +160,6 @@ The ladder core (layout/dac_core.tcl, drawn by `make`) measures 318.5 x 554.5 um
 
 ## Using the trim
 
-The trim search needs the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C, 3.3 V and dvdd 1.8 V. It takes the offset as the output at code 0 less vret, removes the offset and return-pin terms with the ladder's output conductance, and picks the seven codes together. A code at either end of the range is reported, since it means that the leg is outside the trim's reach.
+The trim search needs the outputs at code 0 for every offset code, and at the middle offset code the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C, 3.3 V and dvdd 1.8 V. It picks the offset code whose output at code 0 lies nearest vret. It takes the offset at the middle code as the output at code 0 less vret, removes the offset and return-pin terms from the weights with the ladder's output conductance, and picks the seven leg codes together, against the share of each output that the chosen offset code leaves. A code at either end of its range is reported, since it means that the leg or the offset is outside the trim's reach. For example, a sample at tt whose op-amp sat 1.18 mV low at the middle code got offset code 42 and kept -0.04 mV (`signoff sim signoff/dac.toml linearity --corner tt --samples 2`, sample 1, on commit 8359324, schematic op-amp and extracted core).
 
 vcm and vret are best taken from one 1.4 V source. At code 0 no current flows in Rf, so the ladder sees the summing node against vret, and any difference between vcm and vret acts as op-amp offset. The trim search removes it from the leg weights, but at the output it still meets the code-dependent noise gain and adds INL. Over 60 fixed-seed samples at tt on the model after trim, the worst INL is 0.348 LSB with vcm = vret, 0.744 LSB with vcm 3 mV above vret and 0.706 LSB with vcm 3 mV below, and the worst DNL of the three runs is 0.372 LSB, 3 mV below (`signoff sim signoff/dac.toml linearity --corner tt --samples 60`, and the same with `--at vcm_offset=-3m,3m`, on commit 830586e, schematic). So vcm - vret within +-3 mV keeps the INL inside its limit of 1 LSB. At the ideal ladder's 0.195 LSB per mV the limit would be reached near +4.3 mV and -4.5 mV, and by the same slope the stretch goal of 0.5 LSB allows only about 0.8 mV. With vcm 1 mV above vret the model agrees with the transistors within 0.0022 LSB (`signoff sim signoff/dac.toml agreement --corner tt --at vcm_offset=1m`, commit 6eabd84, schematic), and within 0.0017 LSB on the extracted core (the same command on commit 2d11adc).
