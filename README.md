@@ -34,7 +34,7 @@ The analog macro dac10 takes its references from the bench or the chip as follow
 | vdd | 3.0 to 3.6 V | | row supply_current below |
 | dvdd | 1.62 to 1.98 V | | leakage only when static |
 | vref | 0.4 V | at most 10 Ohm (about 1 LSB of gain error each 10 Ohm) | 100 uA and about 1 uA of the offset-trim string, constant |
-| vcm | 1.4 V, within +-1.5 mV of vret at the trim and +-3 mV after it | | none |
+| vcm | 1.4 V, within +-1.5 mV of vret, held after the trim | | none |
 | vret | 1.4 V | at most 1 Ohm with its wiring | 0 to 100 uA with the code, and about 1 uA of the offset-trim string |
 | ibias | 10 uA | | 10 uA |
 

@@ -16,7 +16,7 @@ The analog macro dac10:
 | dvdd | supply | 1.62 to 1.98 V | | input side of the level shifters |
 | vss | ground | 0 V | | ground and substrate |
 | vref | input | 0.4 V | at most 10 Ohm | top of the ladder, sinks a constant 100 uA and about 1 uA from the offset-trim string |
-| vcm | input | 1.4 V, within +-1.5 mV of vret at the trim and +-3 mV after it | | op-amp non-inverting input, no DC current |
+| vcm | input | 1.4 V, within +-1.5 mV of vret, held after the trim | | op-amp non-inverting input, no DC current |
 | vret | input | 1.4 V | at most 1 Ohm with its wiring | return of the steered-away current (0 to 100 uA with the code), top of the offset-trim string (about 1 uA), the switches' isolated p-well and deep n-well, and the n-well of the offset-trim switches |
 | ibias | input | 10 uA | | bias current into a diode-connected NMOS |
 | code[9:0] | input | dvdd CMOS, static | | through level shifters, code[9:7] to the decoder, code[6:0] to the binary legs |
@@ -24,7 +24,7 @@ The analog macro dac10:
 | offset[5:0] | input | dvdd CMOS, static | | through level shifters, op-amp offset trim, middle code 32 |
 | out | output | 1.400 to 2.399 V | | buffered output for 10 pF |
 
-The source limits come from runs at tt on the extracted core (commit 1dbc279). vref carries a constant 100 uA, so its source resistance is a gain error only: the full-scale error was -0.29, -1.24, -2.18 and -4.99 mV with 0, 10, 20 and 50 Ohm, about 1 LSB for every 10 Ohm (`signoff sim signoff/dac.toml transfer --corner tt --at reference_resistance=0.001,10,20,50`). vret carries 0 to 100 uA with the code, and its drop meets the ladder's code-dependent output conductance as an offset does. Over four mismatch samples the worst trimmed INL was 0.177, 0.188, 0.198 and 0.236 LSB with 0, 1, 2 and 5 Ohm (`signoff sim signoff/dac.toml linearity --corner tt --samples 4 --at return_resistance=0.001,1,2,5`), so we keep vret at 1 Ohm with its wiring, as the bench drives it. A difference between vcm and vret acts as op-amp offset. Over the same four samples the worst trimmed INL was 0.342 and 0.638 LSB with vcm 1 and 3 mV above vret, and 0.225 and 0.471 LSB with vcm 1 and 3 mV below, against 0.188 LSB with vcm = vret, and the worst DNL was 0.345 LSB, 3 mV above (`... linearity --corner tt --samples 4 --at vcm_offset=-3m,-1m,1m,3m`). So +-3 mV keeps INL within its limit of 1 LSB, and the stretch goal of 0.5 LSB needs about +-1 mV.
+The source limits come from runs at tt on the extracted core (commit 1dbc279). vref carries a constant 100 uA, so its source resistance is a gain error only: the full-scale error was -0.29, -1.24, -2.18 and -4.99 mV with 0, 10, 20 and 50 Ohm, about 1 LSB for every 10 Ohm (`signoff sim signoff/dac.toml transfer --corner tt --at reference_resistance=0.001,10,20,50`). vret carries 0 to 100 uA with the code, and its drop meets the ladder's code-dependent output conductance as an offset does. Over four mismatch samples the worst trimmed INL was 0.177, 0.188, 0.198 and 0.236 LSB with 0, 1, 2 and 5 Ohm (`signoff sim signoff/dac.toml linearity --corner tt --samples 4 --at return_resistance=0.001,1,2,5`), so we keep vret at 1 Ohm with its wiring, as the bench drives it. A difference between vcm and vret acts as op-amp offset, and the offset trim removes it with the op-amp's own offset as long as the two together stay within the trim's reach of about 3.3 mV either way. Over four mismatch samples with vcm 1.5 mV above or below vret, every trimmed offset stayed at or under 0.045 mV and the worst trimmed INL was 0.091 LSB. With vcm 3 mV below vret one sample needed 4.2 mV, its offset code ran to the end of its range (63, which the search reports) and it kept 0.70 mV, against the 0.25 mV row, although its trimmed INL of 0.134 LSB was still far inside its limit (`signoff sim signoff/dac.toml linearity --corner tt --samples 4 --at vcm_offset=-3m,-1.5m,1.5m,3m` on commit df4c3f5, schematic op-amp and extracted core). So we ask for vcm within +-1.5 mV of vret. A change of vcm - vret after the trim is not removed, and it costs about 0.195 LSB of INL per mV, as an op-amp offset does on an ideal ladder (tests/test_model.py).
 
 The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
 
@@ -112,9 +112,9 @@ Two figures that the tables do not carry:
 | Parameter | Condition | Value | Run |
 |---|---|---|---|
 | Phase margin with the resistor perimeter capacitance | ff_hot, code 0 / code 1023, extracted core plus 21 fF a unit | 66.9 / 77.0 degrees | `make perimeter`, commit ae5216a |
-| Trimmed INL with vcm 1 mV above vret | tt, 60 samples, model on the extracted core | 0.462 LSB worst | `signoff sim signoff/dac.toml linearity --corner tt --at vcm_offset=1m`, commit 2d11adc |
+| Trimmed INL with vcm 1 mV above vret, before the offset trim | tt, 60 samples, model on the extracted core | 0.462 LSB worst | `signoff sim signoff/dac.toml linearity --corner tt --at vcm_offset=1m`, commit 2d11adc |
 
-The combined device models give a res_high_po unit only its area capacitance and the extraction gives the resistor body none, so the first row adds the perimeter part that the kit's own device model has. Both runs predate the level shifters, which leave the loop and the ladder as they were.
+The combined device models give a res_high_po unit only its area capacitance and the extraction gives the resistor body none, so the first row adds the perimeter part that the kit's own device model has. Both runs predate the level shifters, which leave the loop and the ladder as they were, and the second also predates the offset trim and the op-amp's cascode mirror.
 
 ## Curves
 
@@ -162,4 +162,4 @@ The ladder core (layout/dac_core.tcl, drawn by `make`) measures 318.5 x 554.5 um
 
 The trim search needs the outputs at code 0 for every offset code, and at the middle offset code the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C, 3.3 V and dvdd 1.8 V. It picks the offset code whose output at code 0 lies nearest vret. It takes the offset at the middle code as the output at code 0 less vret, removes the offset and return-pin terms from the weights with the ladder's output conductance, and picks the seven leg codes together, against the share of each output that the chosen offset code leaves. A code at either end of its range is reported, since it means that the leg or the offset is outside the trim's reach. For example, a sample at tt whose op-amp sat 1.18 mV low at the middle code got offset code 42 and kept -0.04 mV (`signoff sim signoff/dac.toml linearity --corner tt --samples 2`, sample 1, on commit 8359324, schematic op-amp and extracted core).
 
-vcm and vret are best taken from one 1.4 V source. At code 0 no current flows in Rf, so the ladder sees the summing node against vret, and any difference between vcm and vret acts as op-amp offset. The trim search removes it from the leg weights, but at the output it still meets the code-dependent noise gain and adds INL. Over 60 fixed-seed samples at tt on the model after trim, the worst INL is 0.348 LSB with vcm = vret, 0.744 LSB with vcm 3 mV above vret and 0.706 LSB with vcm 3 mV below, and the worst DNL of the three runs is 0.372 LSB, 3 mV below (`signoff sim signoff/dac.toml linearity --corner tt --samples 60`, and the same with `--at vcm_offset=-3m,3m`, on commit 830586e, schematic). So vcm - vret within +-3 mV keeps the INL inside its limit of 1 LSB. At the ideal ladder's 0.195 LSB per mV the limit would be reached near +4.3 mV and -4.5 mV, and by the same slope the stretch goal of 0.5 LSB allows only about 0.8 mV. With vcm 1 mV above vret the model agrees with the transistors within 0.0022 LSB (`signoff sim signoff/dac.toml agreement --corner tt --at vcm_offset=1m`, commit 6eabd84, schematic), and within 0.0017 LSB on the extracted core (the same command on commit 2d11adc).
+vcm and vret are best taken from one 1.4 V source. At code 0 no current flows in Rf, so the ladder sees the summing node against vret, and any difference between vcm and vret acts as op-amp offset. The offset code removes a difference that is there at the trim, within the limits given under Ports, while a difference that appears after it meets the code-dependent noise gain and adds INL. Before the offset trim existed, 3 mV either way raised the worst trimmed INL over 60 samples at tt from 0.348 to 0.744 LSB (`signoff sim signoff/dac.toml linearity --corner tt --samples 60 --at vcm_offset=-3m,3m` on commit 830586e, schematic), which is about the size of a change after the trim. With vcm 1 mV above vret the model agreed with the transistors within 0.0017 LSB on the extracted core (`signoff sim signoff/dac.toml agreement --corner tt --at vcm_offset=1m`, commit 2d11adc).
