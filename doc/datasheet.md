@@ -111,10 +111,10 @@ Two figures that the tables do not carry:
 
 | Parameter | Condition | Value | Run |
 |---|---|---|---|
-| Phase margin with the resistor perimeter capacitance | ff_hot, code 0 / code 1023, extracted core plus 21 fF a unit | 66.9 / 77.0 degrees | `make perimeter`, commit ae5216a |
+| Phase margin with the resistor perimeter capacitance | ff_hot, code 0 / code 1023, extracted core plus 21 fF a unit | 69.9 / 78.6 degrees | `make perimeter`, commit 4767eaa |
 | Trimmed INL with vcm 1 mV above vret, before the offset trim | tt, 60 samples, model on the extracted core | 0.462 LSB worst | `signoff sim signoff/dac.toml linearity --corner tt --at vcm_offset=1m`, commit 2d11adc |
 
-The combined device models give a res_high_po unit only its area capacitance and the extraction gives the resistor body none, so the first row adds the perimeter part that the kit's own device model has. Both runs predate the level shifters, which leave the loop and the ladder as they were, and the second also predates the offset trim and the op-amp's cascode mirror.
+The combined device models give a res_high_po unit only its area capacitance and the extraction gives the resistor body none, so the first row adds the perimeter part that the kit's own device model has. The second run predates the level shifters, the offset trim and the op-amp's cascode mirror.
 
 ## Curves
 
