@@ -13,11 +13,17 @@ TRANSFER_CODES = [0, 1, 63, 64, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640
 TRANSFER_HOLD = 4e-6
 SETTLING_STEP = 1e-6
 SETTLING_END = 7e-6
-STEP_CODES = [0, 1023, 0, 511, 512, 511]
+# Full scale both ways, 0 to 511, the major carry 511 to 512, its rising reference 512 to 513 (bit 0
+# alone), the falling reference 513 to 512 and the carry 512 to 511. STEP_HOLDS[k] is how long code
+# STEP_CODES[k + 1] is held. The full-scale holds are long enough for the loop. From 0 to 511 on,
+# each hold is also long enough for the gate rail to recharge (a 2.6 us time constant), so that
+# each of those steps starts from a recharged rail and ends at its settled output.
+STEP_CODES = [0, 1023, 0, 511, 512, 513, 512, 511]
 STEP_START = 1e-6
-STEP_HOLD = 3e-6
+STEP_HOLDS = [3e-6, 3e-6, 10e-6, 10e-6, 10e-6, 10e-6, 10e-6]
 STEP_GRID = 0.1e-9
 STEP_GRID_SPAN = 30e-9
+STEP_MAXIMUM = 10e-9
 
 
 def header(title, source):
@@ -92,10 +98,20 @@ def settling():
     return lines
 
 
+def step_times():
+    """Time at which each code of STEP_CODES is applied, and the end of the last hold."""
+    if len(STEP_HOLDS) != len(STEP_CODES) - 1:
+        raise ValueError("STEP_HOLDS needs one hold for each step of STEP_CODES")
+    times = [0.0, STEP_START]
+    for hold in STEP_HOLDS:
+        times.append(round(times[-1] + hold, 12))
+    return times[:-1], times[-1]
+
+
 def steps():
-    times = [0.0] + [STEP_START + index * STEP_HOLD for index in range(len(STEP_CODES) - 1)]
-    end = times[-1] + STEP_HOLD
-    lines = header("Code steps through the decoder: full scale both ways and the major carry both ways, 10 pF load", "steps")
+    times, end = step_times()
+    lines = header("Code steps through the decoder: full scale both ways, the major carry both ways and its"
+                   " one-LSB references, 10 pF load", "steps")
     lines += dut() + [""] + stepped_pins(STEP_CODES, times)
     count = round(STEP_GRID_SPAN / STEP_GRID)
     grid = [0.0] + [round(time + index * STEP_GRID, 13) for time in times[1:] for index in range(count + 1)]
@@ -106,7 +122,9 @@ def steps():
     points = [f"{time:.10g} 0" for time in grid]
     lines += ["+ " + " ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
     lines += ["+ )", "rgrid grid 0 1k"]
-    lines += ["", f".tran 1n {end:g} 0 2n", "",
+    lines += ["", "* Beyond the breakpoints the step may grow to 10 ns. Against a 2 ns maximum step that moved the",
+              "* areas by under 0.01 pV s and the settling times by under 1 ns (doc/notes/steps-time-step.md).",
+              f".tran 1n {end:g} 0 {STEP_MAXIMUM:g}", "",
               ".control", "save out xdut.sum vcm xdut.xloop.vgate", "set wr_singlescale", "run",
               "wrdata steps.txt v(out) v(xdut.sum) v(vcm) v(xdut.xloop.vgate)",
               ".endc", ".end"]
