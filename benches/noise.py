@@ -36,8 +36,7 @@ def dut_deck(bench, netlist, control, title):
 
 def checked_log(log):
     """Refuse a log whose operating point fell back to a transient one or whose solver was not Sparse."""
-    if re.search(r"transient op", log, re.I):
-        raise MeasurementError("an operating point fell back to a transient one")
+    spice.check_operating_points(log)
     solvers = re.findall(r"Using (\S+).* as Direct Linear Solver", log)
     if not solvers or any(solver.upper() != "SPARSE" for solver in solvers):
         raise MeasurementError(f"the analyses used {sorted(set(solvers))}, not Sparse alone, and KLU breaks .noise")

@@ -14,6 +14,17 @@ VALUE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s+at=\s*{NUMBER}
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open|^Undefined parameter|singular matrix|Too (few|many) parameters")
 ANALYSIS_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+# When Newton's iteration, gmin stepping and source stepping all fail on an operating point, ngspice
+# prints on stderr
+#   Warning: Dynamic gmin stepping failed
+#   Warning: True gmin stepping failed
+#   Warning: source stepping failed
+#   Note: Transient op started
+#   Note: Transient op finished successfully
+# and takes the end of a short transient as the operating point. That end need not be a DC solution:
+# the gate rail recharges with 2.6 us, and a latch can be left between its states.
+TRANSIENT_FALLBACK = re.compile(r"^\s*Note: Transient op started", re.M)
+FAILED_STEPPING = re.compile(r"^\s*Warning: ((?:Dynamic |True )?gmin stepping|source stepping) failed", re.M | re.I)
 
 
 class SimulationError(RuntimeError):
@@ -36,6 +47,17 @@ def run(deck, folder, name, timeout=600, environment=None):
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {path} (exit {done.returncode}): {errors[:3]}")
+    try:
+        return check_operating_points(log)
+    except SimulationError as error:
+        raise SimulationError(f"{path}: {error}") from None
+
+
+def check_operating_points(log):
+    """The log, unless an operating point in it fell back to a transient one."""
+    if TRANSIENT_FALLBACK.search(log):
+        failed = [f"{name} failed" for name in FAILED_STEPPING.findall(log)]
+        raise SimulationError(f"an operating point fell back to a transient one ({', '.join(failed) or 'no stepping logged'})")
     return log
 
 

@@ -32,6 +32,66 @@ def test_garbled_or_missing_value_fails():
         spice.require(spice.values("phase = 1e400\n"), ["phase"])
 
 
+# operating points that fell back to a transient one
+
+# as ngspice 45 logged the trim deck of tt sample 7, whose DC sweep failed at code 896
+FALLBACK_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Using KLU as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+No. of Data Rows : 15
+out_0000 = 1.398927195219e+00
+"""
+# gmin stepping failed, and source stepping found the operating point
+STEPPED_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+out_0000 = 1.398927195219e+00
+"""
+DIRECT_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 15\nout_0000 = 1.398927195219e+00\n"
+
+
+def test_log_with_a_transient_operating_point_fails():
+    with pytest.raises(spice.SimulationError, match="source stepping failed"):
+        spice.check_operating_points(FALLBACK_LOG)
+
+
+@pytest.mark.parametrize("log", [DIRECT_LOG, STEPPED_LOG])
+def test_log_without_a_transient_operating_point_passes(log):
+    assert spice.check_operating_points(log) == log
+
+
+def fake_ngspice(folder, printed):
+    """An ngspice on the PATH that prints the given text to stderr and exits 0."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat >&2 <<'END'\n{printed}END\n")
+    script.chmod(0o755)
+    return {"PATH": f"{folder}:/usr/bin:/bin"}
+
+
+def test_run_fails_on_a_transient_operating_point(tmp_path):
+    environment = fake_ngspice(tmp_path / "bin", FALLBACK_LOG)
+    with pytest.raises(spice.SimulationError, match="transient"):
+        spice.run("* deck\n.end\n", tmp_path / "run", "trim", environment=environment)
+    assert (tmp_path / "run" / "trim.log").read_text().count("Transient op started") == 1
+
+
+def test_run_passes_a_direct_operating_point(tmp_path):
+    environment = fake_ngspice(tmp_path / "bin", DIRECT_LOG)
+    assert "out_0000" in spice.run("* deck\n.end\n", tmp_path / "run", "trim", environment=environment)
+
+
 # trim conditions read back from the log
 
 def trim_log(temperature, supply):
