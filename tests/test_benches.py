@@ -267,7 +267,7 @@ def test_stability_post_fails_when_the_runs_disagree(tmp_path):
 
 # generated files
 
-GENERATED = {"benches/make_decks.py": ["opamp_dc.sp", "settling.sp", "steps.sp", "transfer.sp"], "circuits/dac_core.py": ["dac_core.spice"]}
+GENERATED = {"benches/make_decks.py": ["opamp_dc.sp", "settling.sp", "steps.sp", "transfer.sp", "power_up.sp"], "circuits/dac_core.py": ["dac_core.spice"]}
 
 
 def test_generated_netlists_are_current(tmp_path):
