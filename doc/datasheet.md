@@ -86,8 +86,9 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Supply rejection, vdd to out | DC to 1 MHz, codes 0, 512 and 1023 | at least 26 dB (P), goal 38 dB (P) |
 | Output noise, 1 Hz to 1 MHz | codes 0, 512 and 1023, 10 pF, channel noise of devices in triode set to 4kT gds | at most 244 uV rms (P), goal 61 uV rms (P) |
 | Settling within 0.5 LSB | 0 to 1023, 1023 to 0, 511 to 512 and 512 to 511 through the decoder, 10 pF | at most 2 us (P) |
-| Glitch impulse at the major carry | 511 to 512 and 512 to 511, 10 pF | goal 100 pV s (P) |
+| Glitch impulse at the major carry | 511 to 512 and 512 to 511, 10 pF, area over 1 us against the output settled at the end of a 10 us hold, less that of a one-LSB step the same way that moves bit 0 alone | goal 100 pV s (P) |
 | Gate rail droop | full-scale step either way | reported (P) |
+| Output's area while the gate rail recharges | 511 to 512 and 512 to 511, from 1 us to 10 us after the pin edge | reported (P) |
 | Whole circuit, output against its static value | registers load 0, 1023, 512, 0 and a trim | at most 0.5 LSB (P) |
 | Whole circuit, wrong register or shifter outputs | after reset and after each load | none (P) |
 | Registers and shifters alone, outputs that differ with a ten times smaller time step | the whole circuit's loads | none (P) |
@@ -138,7 +139,7 @@ Noise density at out at code 512 at each corner, and at tt the shares of the op-
 
 ![Code steps](steps.png)
 
-Out less its final value after the steps from 0 to 1023 and back (above) and from 511 to 512 and back (below), into 10 pF at each corner. The full-scale steps slew and then settle within 1 us. At the major carry the switch pairs of the thermometer legs and of the binary bits do not change at the same moment, and the glitch impulse stays above the 100 pV s goal at ss_hot (doc/notes/steps-carry-glitch.md).
+Out less its final value after the steps from 0 to 1023 and back (above) and from 511 to 512 and back (below), into 10 pF at each corner. The full-scale steps slew and then settle within 1 us. At the major carry the switch pairs of the thermometer legs and of the binary bits do not change at the same moment. Measured against a one-LSB step that moves bit 0 alone, the glitch impulse misses the 100 pV s goal at every corner but ss_cold, by most at ff_hot with 205 pV s, and most of each rising figure is the reference step's own kick of about 1 LSB the wrong way (steps bench at the five corners on commit 17f9b54, doc/notes/steps-carry-glitch.md).
 
 ![Transfer curve and INL at tt](ramp_tt.png)
 

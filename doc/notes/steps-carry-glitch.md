@@ -112,3 +112,37 @@ The decoder bench was also run at the extra corners of doc/crossings.md with the
 The row is met everywhere, but ff_hot_3v0 keeps only 0.097 V of margin, so a smaller xsum_pa than w = 2 should not be tried without a stronger pair pull-down.
 
 The transfer bench at tt (`signoff sim signoff/dac.toml transfer --corner tt`) gave an error of 0.0099 LSB, a zero-scale error of -0.056 mV and a full-scale error of -1.24 mV, all met.
+
+## Under the measure against one-LSB reference steps
+
+Since commit 17f9b54 the steps bench measures the glitch differently. A clean first-order one-LSB step through the loop (time constant about 55 ns at tt) reads about 54 pV s by itself, and the 1 us window took as final a value that was still 0.011 to 0.015 LSB short of the settled output while the gate rail recharged. So the deck now adds a one-LSB reference step each way that moves bit 0 alone (512 to 513 rising, 513 to 512 falling), and holds each code from 511 on for 10 us, about four of the rail's 2.6 us time constants. Each step's area is that of out less its value at the end of its hold, over 1 us from the pin edge. The glitch of 511 to 512 is its area less that of 512 to 513, and the glitch of 512 to 511 its area less that of 513 to 512. The area from 1 us to the end of the hold, while the rail recharges, is printed apart as the rail's recovery (row gate_rail_recovery, reported only).
+
+The run was `signoff sim signoff/dac.toml steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2 --out build/steps_17f9b54` on commit 17f9b54, whose circuits carry the drivers' change above. Areas are in pV s.
+
+| Corner | 511 to 512 | 512 to 513 | Glitch rising | 512 to 511 | 513 to 512 | Glitch falling | glitch_carry |
+|---|---|---|---|---|---|---|---|
+| tt | -70.9 | -182.3 | 111.4 | 81.7 | 121.6 | -39.9 | 111.4 |
+| ss_cold | -84.0 | -170.1 | 86.1 | 35.2 | 114.8 | -79.6 | 86.1 |
+| ss_hot | -148.4 | -224.7 | 76.3 | 32.0 | 145.2 | -113.2 | 113.2 |
+| ff_cold | -15.7 | -152.2 | 136.5 | 36.2 | 105.9 | -69.7 | 136.5 |
+| ff_hot | 9.4 | -195.9 | 205.3 | 70.5 | 130.9 | -60.5 | 205.3 |
+
+Under the new measure the goal of 100 pV s is met at ss_cold only. The worst figure is 205.3 pV s at ff_hot, on the rising carry.
+
+The reference steps are not clean. The rising step 512 to 513 first runs 0.81 to 1.17 LSB the wrong way (0.997 LSB at tt) and reads -152 to -225 pV s, about three times a clean step, and the falling step 513 to 512 overshoots by 0.24 to 0.62 LSB and reads 106 to 145 pV s. Bit 0's pair alone moves the summing node: as its sum-side gate rises to the rail, its gate charge enters the summing node, and the loop answers with a dip at out. At the carry, seven binary sum-side gates fall while t4's rises, so most of that charge cancels, and the carry's own areas are smaller than the reference's. Subtracting the reference then adds the reference's own kick, with the opposite sign, to the carry's figure: most of each rising figure above is the reference's -95 to -165 pV s beyond a clean step, not the carry's. Settling into 0.5 LSB takes 0.10 to 0.16 us for the reference steps, against 0.01 to 0.11 us for the carry steps.
+
+The rail's recovery, from 1 us after the pin edge to the end of the 10 us hold, in pV s:
+
+| Corner | 511 to 512 | 512 to 511 | gate_rail_recovery | 0 to 511 | 512 to 513 | 513 to 512 |
+|---|---|---|---|---|---|---|
+| tt | -41.3 | -49.6 | 49.6 | -84.3 | -5.7 | -5.6 |
+| ss_cold | -32.1 | -26.8 | 32.1 | -68.3 | -5.0 | -4.3 |
+| ss_hot | -32.9 | -37.3 | 37.3 | -71.1 | -5.5 | -4.4 |
+| ff_cold | -42.0 | -37.5 | 42.0 | -76.1 | -5.2 | -5.8 |
+| ff_hot | -51.8 | -42.2 | 51.8 | -91.4 | -6.2 | -6.6 |
+
+Out sits low while the rail recharges, after either carry. Each step now starts from a recharged rail, so these figures hold one code change's droop alone. In the deck before commit 17f9b54 the carry came 3 us after 0 to 511, whose droop had not recovered. In a run of that deck at tt (`signoff sim signoff/dac.toml steps --corner tt --out build/steps_base` on commit 3493ee5) out less its value at the end of each 3 us hold followed the rail's 2.6 us time constant, about 0.041 LSB low at the carry's pin edge, which is about 100 pV s over 10 us.
+
+The part of the rail's effect that falls inside the first microsecond stays in each step's area. Extrapolating each tail back to the pin edge with the rail's 2.6 us time constant puts it at about 13 to 24 pV s of each carry's area and 2 to 3 pV s of each reference's, all with out low. So it lowers the rising glitch and raises the falling glitch's magnitude by about 11 to 21 pV s.
+
+The settling rows stay met at every corner in the same run, the slowest being 0.960 us (0 to 1023, ss_hot) and 0.113 us at the carry (511 to 512, ss_hot).
