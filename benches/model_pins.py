@@ -72,7 +72,7 @@ def transistor_levels(bench, trim_codes, vdig, codes, name="transistors"):
     for index, code in enumerate(codes):
         control += deck.set_code(code, vdig) + ["op"] + deck.print_value(f"out_{index:04d}", "v(out)")
     text = deck.transistor_deck("Whole DAC on transistors at the transfer codes", bench.header, bench.netlist, vdig, control,
-                                return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
+                                return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset, first_code=codes[0])
     return read_outputs(bench.run(text, name), len(codes))
 
 

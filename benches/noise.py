@@ -28,7 +28,7 @@ SUM_TOLERANCE = 0.005
 
 def dut_deck(bench, netlist, control, title):
     text = deck.transistor_deck(title, bench.header, netlist, bench.digital_supply, control, CONDITIONS,
-                                return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset, klu=False)
+                                return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset, dc=False)
     if text.count(INPUT + "\n") != 1:
         raise SystemExit("benches/fixture.spice must drive vcm from the one source vcommon")
     return text.replace(INPUT + "\n", INPUT + " ac 1\n")

@@ -2,7 +2,10 @@
 .include ../circuits/dac10.spice
 .include fixture.spice
 .include fixture_trim.spice
-.option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu
+.option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu gmin=1e-11
+* The DC decks' convergence aids of dac/deck.py (DC_AIDS and start_guess): a junction gmin of 1e-11 S,
+* and out at code 0's level for the sweep's first point (doc/notes/ci-time.md).
+.nodeset v(out)=1.4
 
 xdut vdd dvdd 0 vref vcm vret ibias out
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -9,6 +9,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
 PRECISION = ".option reltol=1e-6 vntol=1e-9 abstol=1e-13"
+# Convergence aids of the DC decks of the whole DAC (doc/notes/ci-time.md). A gmin of 1e-12 S leaves
+# the PMOS stack node of the decoder's t3 gate within about 10 uV of vdd at codes 896 to 1023, where
+# Newton's iteration does not settle at reltol = 1e-6, and 1e-11 S moves out by at most 0.16 uV.
+# From zero, the loop can wander off at ff_cold (the summing node near 0.6 V), and a starting guess
+# for out holds it.
+DC_AIDS = "klu gmin=1e-11"
+VCM = 1.4
 
 
 def top_level():
@@ -96,14 +103,24 @@ def fixture_text(return_resistance, vcm_offset=0.0):
     return text
 
 
+def start_guess(code, vcm_offset=0.0):
+    """A .nodeset card that puts out at the ideal level of the code, for the first operating point."""
+    if not 0 <= code < ladder.CODES:
+        raise ValueError(f"code {code} is outside 0 to {ladder.CODES - 1}")
+    return f".nodeset v(out)={VCM + vcm_offset + code / ladder.CODES:.9g}"
+
+
 def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=None, return_resistance=1.0, vcm_offset=0.0,
-                    trims=None, klu=True):
+                    trims=None, dc=True, first_code=0):
     """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts.
     pins are the code pins' cards, by default static sources that set_code alters, and trims the trim pins' cards,
-    by default benches/fixture_trim.spice. klu=False keeps ngspice's default solver, which .noise needs."""
+    by default benches/fixture_trim.spice. A DC deck (dc=True) solves with KLU and DC_AIDS, and its first operating
+    point, at first_code, starts from out at that code's level. dc=False keeps ngspice's default solver and gmin,
+    which .noise needs."""
     fixture = fixture_text(return_resistance, vcm_offset)
     trims = (BENCHES / "fixture_trim.spice").read_text() if trims is None else trims
-    lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', PRECISION + (" klu" if klu else ""),
+    options = [f"{PRECISION} {DC_AIDS}", start_guess(first_code, vcm_offset)] if dc else [PRECISION]
+    lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', *options,
              top_level(), fixture, trims, *(code_pins() if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -69,13 +69,15 @@ def spice_environment(environment):
 def measure_for_trim(bench):
     """Outputs at the trim conditions: zero, each binary bit, each thermometer code and leg 1's trim table.
 
-    Both sets are DC sweeps of an index source, which start each point from the last and take a few seconds
-    where an operating point a code took 0.5 s each."""
+    Both sets are DC sweeps of an index source. The supplies, vret and vcm are read at the first point, code 0,
+    which is the state that a separate operating point would solve again."""
     vdig = TRIM_DIGITAL_SUPPLY
     codes = trim.measured_codes()
-    control = ["op"] + print_value("trim_vdd", "v(vdd)") + print_value("trim_dvdd", "v(dvdd)")
-    control += print_value("trim_vret", "v(vret)") + print_value("trim_vcm", "v(vcm)")
-    control += [f"dc vindex 0 {len(codes) - 1} 1"]
+    if codes[0] != 0:
+        raise ValueError("the trim deck reads vret and vcm at its first code, which must be 0")
+    control = [f"dc vindex 0 {len(codes) - 1} 1"]
+    control += print_value("trim_vdd", "v(vdd)[0]") + print_value("trim_dvdd", "v(dvdd)[0]")
+    control += print_value("trim_vret", "v(vret)[0]") + print_value("trim_vcm", "v(vcm)[0]")
     for index, code in enumerate(codes):
         control += print_value(f"out_{code:04d}", f"v(out)[{index}]")
     control += [f"alter vindex dc = {codes.index(ladder.SEGMENT)}", f"dc vtrimindex 0 {trim.TRIM_CODES - 1} 1"]

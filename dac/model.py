@@ -25,22 +25,25 @@ def ideal_parameters(vos=0.0, section=4.65e3, trims=(264e3, 132e3, 66e3, 33e3)):
     return found
 
 
-def levels(parameters, trim_codes, folder, name, environment=None, **pins):
-    """Output of every code, trims held at trim_codes. pins are model_deck's source settings."""
+def levels(parameters, trim_codes, folder, name, environment=None, transient_op=False, **pins):
+    """Output of every code, trims held at trim_codes. pins are model_deck's source settings. transient_op lets
+    an operating point fall back to a transient one, which only the tests' ideal ladder needs."""
     control = model_trims(trim_codes) + sweep_control(f"{name}.txt", model_code)
-    spice.run(model_deck(f"Network model, {name}", parameters, control, **pins), folder, name, environment=environment)
+    spice.run(model_deck(f"Network model, {name}", parameters, control, **pins), folder, name, environment=environment,
+              transient_op=transient_op)
     found = read_columns(folder / f"{name}.txt", 2)[:, -1]
     if len(found) != ladder.CODES:
         raise spice.SimulationError(f"{name}.txt holds {len(found)} codes, not {ladder.CODES}")
     return found
 
 
-def outputs(parameters, settings, folder, name, environment=None, probe="v(out)", **pins):
+def outputs(parameters, settings, folder, name, environment=None, probe="v(out)", transient_op=False, **pins):
     """The probed voltage at each (code, trim codes) setting, in order."""
     control = ["set wr_singlescale", "set appendwrite", f"shell rm -f {name}.txt"]
     for code, trims in settings:
         control += model_trims(trims) + model_code(code) + ["op", f"wrdata {name}.txt {probe}"]
-    spice.run(model_deck(f"Network model, {name}", parameters, control, **pins), folder, name, environment=environment)
+    spice.run(model_deck(f"Network model, {name}", parameters, control, **pins), folder, name, environment=environment,
+              transient_op=transient_op)
     found = read_columns(folder / f"{name}.txt", 2)[:, -1]
     if len(found) != len(settings):
         raise spice.SimulationError(f"{name}.txt holds {len(found)} outputs, not {len(settings)}")

@@ -31,8 +31,9 @@ class SimulationError(RuntimeError):
     """ngspice failed, or printed nothing that could be read."""
 
 
-def run(deck, folder, name, timeout=600, environment=None):
-    """Write the deck, run ngspice on it in the folder, and return the log text."""
+def run(deck, folder, name, timeout=600, environment=None, transient_op=False):
+    """Write the deck, run ngspice on it in the folder, and return the log text. An operating point that fell
+    back to a transient one fails, unless transient_op is set."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
@@ -47,6 +48,8 @@ def run(deck, folder, name, timeout=600, environment=None):
     errors = [line.strip() for line in log.splitlines() if ERROR.search(line)]
     if done.returncode != 0 or errors:
         raise SimulationError(f"ngspice failed on {path} (exit {done.returncode}): {errors[:3]}")
+    if transient_op:
+        return log
     try:
         return check_operating_points(log)
     except SimulationError as error:

@@ -304,6 +304,29 @@ def test_transistor_decks_set_vcm_above_vret():
     assert "vreturn return 0 1.4\n" in deck.model_deck("lifted", {}, [], vcm_offset=1e-3)
 
 
+
+def options_and_guesses(text):
+    """The deck's own .option and .nodeset cards, without those inside the subcircuits of circuits/dac10.spice."""
+    return [line for line in text.splitlines() if line.startswith((".option", ".nodeset v(out)"))]
+
+
+@pytest.mark.parametrize("first_code, vcm_offset, level", [(0, 0.0, "1.4"), (512, 0.0, "1.9"), (1023, 1e-3, "2.40002344")])
+def test_dc_decks_carry_the_convergence_aids_and_start_out_at_the_first_code(first_code, vcm_offset, level):
+    text = deck.transistor_deck("t", "header.spice", "cells.spice", 1.8, ["op"], vcm_offset=vcm_offset, first_code=first_code)
+    assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu gmin=1e-11", f".nodeset v(out)={level}"]
+
+
+def test_noise_decks_keep_the_default_solver_and_gmin():
+    text = deck.transistor_deck("t", "header.spice", "cells.spice", 1.8, ["op"], dc=False)
+    assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13"]
+
+
+@pytest.mark.parametrize("code", [-1, 1024])
+def test_start_guess_outside_the_codes_fails(code):
+    with pytest.raises(ValueError):
+        deck.start_guess(code)
+
+
 # parameters that a run sets in the environment
 
 @pytest.mark.parametrize("text, value", [("1m", 1e-3), ("-2m", -2e-3), ("10", 10.0), ("1e-3", 1e-3),

@@ -16,8 +16,14 @@ def environment():
     return spice_environment({"PATH": __import__("os").environ["PATH"]})
 
 
+# The ideal ladder's 1 mOhm switches and pins beside 1e-12 S off switches leave ngspice's operating
+# point at a few codes to its transient fallback, which in a network without capacitors is the DC
+# solution. Decks of the extracted model do not need it.
+IDEAL = {"transient_op": True}
+
+
 def run(parameters, folder, environment, name, trims=(7,) * 7, **pins):
-    return model.levels(parameters, list(trims), folder, name, environment=environment, **pins)
+    return model.levels(parameters, list(trims), folder, name, environment=environment, **IDEAL, **pins)
 
 
 def test_ideal_ladder_is_exact(tmp_path, environment):
@@ -55,9 +61,9 @@ def test_return_resistance_moves_inl_as_the_ratio_model_says(tmp_path, environme
 def measurement_from_model(parameters, folder, environment, name, **pins):
     settings = [(code, [7] * 7) for code in trim.measured_codes()]
     settings += [(ladder.SEGMENT, [code] + [7] * 6) for code in range(trim.TRIM_CODES)]
-    found = model.outputs(parameters, settings, folder, name, environment=environment, **pins)
+    found = model.outputs(parameters, settings, folder, name, environment=environment, **IDEAL, **pins)
     vret, vcm = (model.outputs(parameters, settings[:2], folder, f"{name}_{pin}", environment=environment,
-                               probe=f"v({pin})", **pins)[0] for pin in ("vret", "vcm"))
+                               probe=f"v({pin})", **IDEAL, **pins)[0] for pin in ("vret", "vcm"))
     count = len(trim.measured_codes())
     return trim.Measurement(vret=vret, vcm=vcm, outputs=dict(zip(trim.measured_codes(), found[:count])),
                             leg_table=list(found[count:]), return_resistance=pins.get("vret_resistance", 1.0))
