@@ -37,7 +37,7 @@ The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
 
 ## Operation
 
-While rst_n is low the code is 0 and every trim is 7, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states and the output sits anywhere between about 1.4 and 2.4 V until then. On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg, and code and trim can be written on the same edge.
+While rst_n is low the code is 0 and every trim is 7, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states, and once vdd is up the output can sit anywhere between about 1.4 and 2.4 V until the reset. Before vdd is up the output is below that range. With vdd at 0 V and dvdd, vref, vcm, vret and ibias up, out sits at 0.70 V, and vret feeds 45.8 uA through the leg feet, 36.3 uA of it into vref and 9.5 uA into the vdd pin. When vdd then ramps from 0 to 3.3 V in 10 us with the DAC's code pins at 0 and every trim at 7, out rises to 1.74 V (at 2.3 V of vdd), falls to 0.68 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, `signoff sim benches/power_up.toml power_up --corner tt` on commit a70d500). On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg, and code and trim can be written on the same edge.
 
 The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 84 cells: 17 flops with reset, 21 with set for the trim bits at 1, 38 multiplexers, 7 decode gates and a buffer. Routed, with its port buffers and taps, it is 213 cells with 2380 um2 of cell area on a die of 3977 um2 (logic_flow bench, CI run of commit f775889).
 
