@@ -28,7 +28,7 @@ SUM_TOLERANCE = 0.005
 
 def dut_deck(bench, netlist, control, title):
     text = deck.transistor_deck(title, bench.header, netlist, bench.digital_supply, control, CONDITIONS,
-                                return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset, klu=False)
+                                return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset, dc=False)
     if text.count(INPUT + "\n") != 1:
         raise SystemExit("benches/fixture.spice must drive vcm from the one source vcommon")
     return text.replace(INPUT + "\n", INPUT + " ac 1\n")
@@ -36,8 +36,7 @@ def dut_deck(bench, netlist, control, title):
 
 def checked_log(log):
     """Refuse a log whose operating point fell back to a transient one or whose solver was not Sparse."""
-    if re.search(r"transient op", log, re.I):
-        raise MeasurementError("an operating point fell back to a transient one")
+    spice.check_operating_points(log)
     solvers = re.findall(r"Using (\S+).* as Direct Linear Solver", log)
     if not solvers or any(solver.upper() != "SPARSE" for solver in solvers):
         raise MeasurementError(f"the analyses used {sorted(set(solvers))}, not Sparse alone, and KLU breaks .noise")

@@ -68,27 +68,29 @@ def spice_environment(environment):
 
 
 def measure_for_trim(bench):
-    """Outputs at the trim conditions: the offset table at code 0, then zero, each binary bit, each thermometer code
-    and leg 1's trim table at the middle offset code.
+    """Outputs at the trim conditions: zero, each binary bit, each thermometer code and leg 1's trim table at the
+    middle offset code, then the offset table at code 0.
 
-    Each set is a DC sweep of an index source, which starts each point from the last and takes a few seconds
-    where an operating point a code took 0.5 s each."""
+    Each set is a DC sweep of an index source. The supplies, vret and vcm are read at the first point, code 0,
+    which is the state that a separate operating point would solve again."""
     vdig = TRIM_DIGITAL_SUPPLY
     codes = trim.measured_codes()
-    control = ["op"] + print_value("trim_vdd", "v(vdd)") + print_value("trim_dvdd", "v(dvdd)")
-    control += print_value("trim_vret", "v(vret)") + print_value("trim_vcm", "v(vcm)")
-    control += [f"dc voffsetindex 0 {trim.OFFSET_CODES - 1} 1"]
-    for code in range(trim.OFFSET_CODES):
-        control += print_value(f"offset_{code:02d}", f"v(out)[{code}] - v(vret)[{code}]")
-    control += [f"alter voffsetindex dc = {trim.OFFSET_NOMINAL}", f"dc vindex 0 {len(codes) - 1} 1"]
+    if codes[0] != 0:
+        raise ValueError("the trim deck reads vret and vcm at its first code, which must be 0")
+    control = [f"dc vindex 0 {len(codes) - 1} 1"]
+    control += print_value("trim_vdd", "v(vdd)[0]") + print_value("trim_dvdd", "v(dvdd)[0]")
+    control += print_value("trim_vret", "v(vret)[0]") + print_value("trim_vcm", "v(vcm)[0]")
     for index, code in enumerate(codes):
         control += print_value(f"out_{code:04d}", f"v(out)[{index}]")
     control += [f"alter vindex dc = {codes.index(ladder.SEGMENT)}", f"dc vtrimindex 0 {trim.TRIM_CODES - 1} 1"]
     for code in range(trim.TRIM_CODES):
         control += print_value(f"table_{code:02d}", f"v(out)[{code}]")
+    control += ["alter vindex dc = 0", f"alter vtrimindex dc = {trim.NOMINAL}", f"dc voffsetindex 0 {trim.OFFSET_CODES - 1} 1"]
+    for code in range(trim.OFFSET_CODES):
+        control += print_value(f"offset_{code:02d}", f"v(out)[{code}] - v(vret)[{code}]")
     conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}", f".param dvdd={TRIM_DIGITAL_SUPPLY:g}"]
     deck = transistor_deck("Trim measurement at 27 C, 3.3 V and dvdd 1.8 V", bench.header, bench.netlist, vdig, control, conditions,
-                           pins=table_pins(codes), trims=swept_offset(0, swept_trim(1, trim.NOMINAL)),
+                           pins=table_pins(codes), trims=swept_offset(trim.OFFSET_NOMINAL, swept_trim(1, trim.NOMINAL)),
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
     log = bench.run(deck, "trim")
     temperature, supply = spice.check_conditions(log, TRIM_TEMPERATURE, TRIM_SUPPLY)

@@ -32,6 +32,66 @@ def test_garbled_or_missing_value_fails():
         spice.require(spice.values("phase = 1e400\n"), ["phase"])
 
 
+# operating points that fell back to a transient one
+
+# as ngspice 45 logged the trim deck of tt sample 7, whose DC sweep failed at code 896
+FALLBACK_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Using KLU as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+No. of Data Rows : 15
+out_0000 = 1.398927195219e+00
+"""
+# gmin stepping failed, and source stepping found the operating point
+STEPPED_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+out_0000 = 1.398927195219e+00
+"""
+DIRECT_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 15\nout_0000 = 1.398927195219e+00\n"
+
+
+def test_log_with_a_transient_operating_point_fails():
+    with pytest.raises(spice.SimulationError, match="source stepping failed"):
+        spice.check_operating_points(FALLBACK_LOG)
+
+
+@pytest.mark.parametrize("log", [DIRECT_LOG, STEPPED_LOG])
+def test_log_without_a_transient_operating_point_passes(log):
+    assert spice.check_operating_points(log) == log
+
+
+def fake_ngspice(folder, printed):
+    """An ngspice on the PATH that prints the given text to stderr and exits 0."""
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\ncat >&2 <<'END'\n{printed}END\n")
+    script.chmod(0o755)
+    return {"PATH": f"{folder}:/usr/bin:/bin"}
+
+
+def test_run_fails_on_a_transient_operating_point(tmp_path):
+    environment = fake_ngspice(tmp_path / "bin", FALLBACK_LOG)
+    with pytest.raises(spice.SimulationError, match="transient"):
+        spice.run("* deck\n.end\n", tmp_path / "run", "trim", environment=environment)
+    assert (tmp_path / "run" / "trim.log").read_text().count("Transient op started") == 1
+
+
+def test_run_passes_a_direct_operating_point(tmp_path):
+    environment = fake_ngspice(tmp_path / "bin", DIRECT_LOG)
+    assert "out_0000" in spice.run("* deck\n.end\n", tmp_path / "run", "trim", environment=environment)
+
+
 # trim conditions read back from the log
 
 def trim_log(temperature, supply):
@@ -230,7 +290,7 @@ def test_stability_post_fails_when_the_runs_disagree(tmp_path):
 
 # generated files
 
-GENERATED = {"benches/make_decks.py": ["opamp_dc.sp", "settling.sp", "steps.sp", "transfer.sp"], "circuits/dac_core.py": ["dac_core.spice"]}
+GENERATED = {"benches/make_decks.py": ["opamp_dc.sp", "settling.sp", "steps.sp", "transfer.sp", "power_up.sp"], "circuits/dac_core.py": ["dac_core.spice"]}
 
 
 def test_generated_netlists_are_current(tmp_path):
@@ -265,6 +325,29 @@ def test_transistor_decks_set_vcm_above_vret():
     assert ".param vcm_offset = -0.002\n" in deck.fixture_text(1.0, -2e-3)
     assert "vcommon common 0 1.401\n" in deck.model_deck("lifted", {}, [], vcm_offset=1e-3)
     assert "vreturn return 0 1.4\n" in deck.model_deck("lifted", {}, [], vcm_offset=1e-3)
+
+
+
+def options_and_guesses(text):
+    """The deck's own .option and .nodeset cards, without those inside the subcircuits of circuits/dac10.spice."""
+    return [line for line in text.splitlines() if line.startswith((".option", ".nodeset v(out)"))]
+
+
+@pytest.mark.parametrize("first_code, vcm_offset, level", [(0, 0.0, "1.4"), (512, 0.0, "1.9"), (1023, 1e-3, "2.40002344")])
+def test_dc_decks_carry_the_convergence_aids_and_start_out_at_the_first_code(first_code, vcm_offset, level):
+    text = deck.transistor_deck("t", "header.spice", "cells.spice", 1.8, ["op"], vcm_offset=vcm_offset, first_code=first_code)
+    assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu gmin=1e-11", f".nodeset v(out)={level}"]
+
+
+def test_noise_decks_keep_the_default_solver_and_gmin():
+    text = deck.transistor_deck("t", "header.spice", "cells.spice", 1.8, ["op"], dc=False)
+    assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13"]
+
+
+@pytest.mark.parametrize("code", [-1, 1024])
+def test_start_guess_outside_the_codes_fails(code):
+    with pytest.raises(ValueError):
+        deck.start_guess(code)
 
 
 # parameters that a run sets in the environment

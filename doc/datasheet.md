@@ -40,7 +40,7 @@ The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
 
 ## Operation
 
-While rst_n is low the code is 0, every trim is 7 and the offset is 32, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states and the output sits anywhere between about 1.4 and 2.4 V until then. On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg. On a rising edge with offset_load high the offset register takes offset_in. The three loads are independent, so any of them can be written on the same edge.
+While rst_n is low the code is 0, every trim is 7 and the offset is 32, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states, and once vdd is up the output can sit anywhere between about 1.4 and 2.4 V until the reset. Before vdd is up the output is below that range. With vdd at 0 V and dvdd, vref, vcm, vret and ibias up, out sits at 0.70 V, and vret feeds 45.8 uA through the leg feet, 36.3 uA of it into vref and 9.5 uA into the vdd pin. When vdd then ramps from 0 to 3.3 V in 10 us with the DAC's code pins at 0 and every trim at 7, out rises to 1.74 V (at 2.3 V of vdd), falls to 0.68 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, `signoff sim benches/power_up.toml power_up --corner tt` on commit a70d500). On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg. On a rising edge with offset_load high the offset register takes offset_in. The three loads are independent, so any of them can be written on the same edge.
 
 The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 97 cells: 22 flops with reset, 22 with set for the trim and offset bits at 1, 44 multiplexers, 7 decode gates and 2 buffers. Routed, with its port buffers and taps, it is 247 cells with 2781 um2 of cell area on a die of 4551 um2 (`signoff sim signoff/dac.toml logic_flow` on commit 9f16a37).
 
@@ -94,8 +94,9 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Supply rejection, vdd to out | DC to 1 MHz, codes 0, 512 and 1023 | at least 26 dB (P), goal 38 dB (P) |
 | Output noise, 1 Hz to 1 MHz | codes 0, 512 and 1023, 10 pF, channel noise of devices in triode set to 4kT gds | at most 244 uV rms (P), goal 61 uV rms (P) |
 | Settling within 0.5 LSB | 0 to 1023, 1023 to 0, 511 to 512 and 512 to 511 through the decoder, 10 pF | at most 2 us (P) |
-| Glitch impulse at the major carry | 511 to 512 and 512 to 511, 10 pF | goal 100 pV s (P) |
+| Glitch impulse at the major carry | 511 to 512 and 512 to 511, 10 pF, area over 1 us against the output settled at the end of a 10 us hold, less that of a one-LSB step the same way that moves bit 0 alone | goal 100 pV s (P) |
 | Gate rail droop | full-scale step either way | reported (P) |
+| Output's area while the gate rail recharges | 511 to 512 and 512 to 511, from 1 us to 10 us after the pin edge | reported (P) |
 | Whole circuit, output against its static value | registers load 0, 1023, a trim, an offset code, 512 and 0 | at most 0.5 LSB (P) |
 | Whole circuit, wrong register or shifter outputs | after reset and after each load | none (P) |
 | Registers and shifters alone, outputs that differ with a ten times smaller time step | the whole circuit's loads | none (P) |
@@ -146,7 +147,7 @@ Noise density at out at code 512 at each corner, and at tt the shares of the op-
 
 ![Code steps](steps.png)
 
-Out less its final value after the steps from 0 to 1023 and back (above) and from 511 to 512 and back (below), into 10 pF at each corner. The full-scale steps slew and then settle within 1 us. At the major carry the switch pairs of the thermometer legs and of the binary bits do not change at the same moment, and the glitch impulse stays above the 100 pV s goal at ss_hot (doc/notes/steps-carry-glitch.md).
+Out less its final value after the steps from 0 to 1023 and back (above) and from 511 to 512 and back (below), into 10 pF at each corner. The full-scale steps slew and then settle within 1 us. At the major carry the switch pairs of the thermometer legs and of the binary bits do not change at the same moment. Measured against a one-LSB step that moves bit 0 alone, the glitch impulse misses the 100 pV s goal at every corner but ss_cold, by most at ff_hot with 205 pV s, and most of each rising figure is the reference step's own kick of about 1 LSB the wrong way (steps bench at the five corners on commit 17f9b54, doc/notes/steps-carry-glitch.md).
 
 ![Transfer curve and INL at tt](ramp_tt.png)
 
