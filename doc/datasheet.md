@@ -40,7 +40,7 @@ The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
 
 ## Operation
 
-While rst_n is low the code is 0, every trim is 7 and the offset is 32, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states, and once vdd is up the output can sit anywhere between about 1.4 and 2.4 V until the reset. Before vdd is up the output is below that range. With vdd at 0 V and dvdd, vref, vcm, vret and ibias up, out sits at 0.70 V, and vret feeds 45.8 uA through the leg feet, 36.3 uA of it into vref and 9.5 uA into the vdd pin. When vdd then ramps from 0 to 3.3 V in 10 us with the DAC's code pins at 0 and every trim at 7, out rises to 1.74 V (at 2.3 V of vdd), falls to 0.68 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, `signoff sim benches/power_up.toml power_up --corner tt` on commit a70d500). On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg. On a rising edge with offset_load high the offset register takes offset_in. The three loads are independent, so any of them can be written on the same edge.
+While rst_n is low the code is 0, every trim is 7 and the offset is 32, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states, and once vdd is up the output can sit anywhere between about 1.4 and 2.4 V until the reset. Before vdd is up the output is below that range. With vdd at 0 V and dvdd, vref, vcm, vret and ibias up, out sits at 0.70 V, and vret feeds 46.9 uA, through the leg feet and the offset-trim string, 37.3 uA of it into vref and 9.5 uA into the vdd pin. When vdd then ramps from 0 to 3.3 V in 10 us with the DAC's code pins at 0 and every trim at 7, out rises to 1.74 V (7.0 us into the ramp, at 2.3 V of vdd), falls to 0.69 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, `signoff sim benches/power_up.toml power_up --corner tt` on commit 0484413). On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg. On a rising edge with offset_load high the offset register takes offset_in. The three loads are independent, so any of them can be written on the same edge.
 
 The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 97 cells: 22 flops with reset, 22 with set for the trim and offset bits at 1, 44 multiplexers, 7 decode gates and 2 buffers. Routed, with its port buffers and taps, it is 247 cells with 2781 um2 of cell area on a die of 4551 um2 (`signoff sim signoff/dac.toml logic_flow` on commit 9f16a37).
 
