@@ -10,11 +10,9 @@ CIRCUITS = ROOT / "circuits"
 BENCHES = ROOT / "benches"
 PRECISION = ".option reltol=1e-6 vntol=1e-9 abstol=1e-13"
 OFFSET_BITS = 6
-# Convergence aids of the DC decks of the whole DAC (doc/notes/ci-time.md). A gmin of 1e-12 S leaves
-# the PMOS stack node of the decoder's t3 gate within about 10 uV of vdd at codes 896 to 1023, where
-# Newton's iteration does not settle at reltol = 1e-6, and 1e-11 S moves out by at most 0.16 uV.
-# From zero, the loop can wander off at ff_cold (the summing node near 0.6 V), and a starting guess
-# for out holds it.
+# At the default gmin the decoder's floating PMOS stack nodes never settle at reltol = 1e-6, and
+# the loop wanders off from zero at ff_cold, so the DC decks raise gmin and give out a starting
+# guess (doc/notes/ci-time.md).
 DC_AIDS = "klu gmin=1e-11"
 VCM = 1.4
 
@@ -179,3 +177,31 @@ def model_trims(codes, offset_code):
 
 def print_value(name, expression):
     return [f"let {name} = {expression}", f"print {name}"]
+
+
+def offset_search_control(source, expression, codes, step):
+    """Control lines that sweep source over codes in steps of step, then over every code of the group in
+    which expression changes sign. Without a sign change they take the end group nearer zero.
+
+    They print offset_coarse_NN at each coarse code NN, offset_first, the group's first code, and
+    offset_fine_K at code offset_first + K."""
+    coarse = list(range(0, codes, step))
+    if coarse[-1] != codes - 1:
+        raise ValueError(f"a step of {step} does not end on code {codes - 1}")
+    groups = len(coarse) - 1
+    lines = [f"dc {source} 0 {codes - 1} {step}", f"let offset_coarse = {expression}"]
+    lines += ["let offset_group = 0", f"if abs(offset_coarse[{groups}]) < abs(offset_coarse[0])",
+              f"let offset_group = {groups - 1}", "end"]
+
+    # a monotonic trim has one crossing, and any crossing leaves a code within one step of zero
+    lines += ["let offset_position = 0", f"while offset_position < {groups}",
+              "if offset_coarse[offset_position] * offset_coarse[offset_position + 1] <= 0",
+              "let offset_group = offset_position", "end", "let offset_position = offset_position + 1", "end"]
+    for index, code in enumerate(coarse):
+        lines += print_value(f"offset_coarse_{code:02d}", f"offset_coarse[{index}]")
+
+    lines += [f"let offset_first = offset_group * {step}", f"let offset_last = offset_first + {step}",
+              "print offset_first", f"dc {source} $&offset_first $&offset_last 1", f"let offset_fine = {expression}"]
+    for index in range(step + 1):
+        lines += print_value(f"offset_fine_{index}", f"offset_fine[{index}]")
+    return lines

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 from . import extract, ladder, model, spice, trim
-from .deck import (ROOT, index_pins, index_sweep_control, print_value, set_offset, set_trims, swept_offset, swept_trim,
-                   table_pins, transistor_deck)
+from .deck import (ROOT, index_pins, index_sweep_control, offset_search_control, print_value, set_offset, set_trims,
+                   swept_offset, swept_trim, table_pins, transistor_deck)
 from .waveform import read_columns
 
 TRIM_TEMPERATURE = 27.0
@@ -72,7 +72,8 @@ def measure_for_trim(bench):
     middle offset code, then the offset table at code 0.
 
     Each set is a DC sweep of an index source. The supplies, vret and vcm are read at the first point, code 0,
-    which is the state that a separate operating point would solve again."""
+    which is the state that a separate operating point would solve again. The offset table holds every ninth
+    code and every code of the group where the offset changes sign, 18 points in place of 64."""
     vdig = TRIM_DIGITAL_SUPPLY
     codes = trim.measured_codes()
     if codes[0] != 0:
@@ -85,9 +86,8 @@ def measure_for_trim(bench):
     control += [f"alter vindex dc = {codes.index(ladder.SEGMENT)}", f"dc vtrimindex 0 {trim.TRIM_CODES - 1} 1"]
     for code in range(trim.TRIM_CODES):
         control += print_value(f"table_{code:02d}", f"v(out)[{code}]")
-    control += ["alter vindex dc = 0", f"alter vtrimindex dc = {trim.NOMINAL}", f"dc voffsetindex 0 {trim.OFFSET_CODES - 1} 1"]
-    for code in range(trim.OFFSET_CODES):
-        control += print_value(f"offset_{code:02d}", f"v(out)[{code}] - v(vret)[{code}]")
+    control += ["alter vindex dc = 0", f"alter vtrimindex dc = {trim.NOMINAL}"]
+    control += offset_search_control("voffsetindex", "v(out) - v(vret)", trim.OFFSET_CODES, trim.OFFSET_COARSE_STEP)
     conditions = [f".temp {TRIM_TEMPERATURE:g}", f".param vdd={TRIM_SUPPLY:g}", f".param dvdd={TRIM_DIGITAL_SUPPLY:g}"]
     deck = transistor_deck("Trim measurement at 27 C, 3.3 V and dvdd 1.8 V", bench.header, bench.netlist, vdig, control, conditions,
                            pins=table_pins(codes), trims=swept_offset(trim.OFFSET_NOMINAL, swept_trim(1, trim.NOMINAL)),
@@ -98,11 +98,25 @@ def measure_for_trim(bench):
     found = spice.values(log)
     outputs = dict(zip(codes, spice.require(found, [f"out_{code:04d}" for code in codes])))
     table = spice.require(found, [f"table_{code:02d}" for code in range(trim.TRIM_CODES)])
-    offsets = spice.require(found, [f"offset_{code:02d}" for code in range(trim.OFFSET_CODES)])
+    offsets = offset_table(found)
     vret, vcm = spice.require(found, ["trim_vret", "trim_vcm"])
     return trim.Measurement(vret=vret, vcm=vcm, outputs=outputs, leg_table=table, offset_table=offsets,
                             temperature=temperature, supply=supply, digital_supply=digital_supply,
                             return_resistance=bench.return_resistance)
+
+
+def offset_table(found):
+    """{code: output less vret} from the lines that offset_search_control prints; the fine values stand where
+    the two overlap."""
+    coarse = trim.coarse_offset_codes()
+    table = dict(zip(coarse, spice.require(found, [f"offset_coarse_{code:02d}" for code in coarse])))
+    first = spice.require(found, ["offset_first"])[0]
+    if first not in coarse[:-1]:
+        raise spice.SimulationError(f"the offset search's group starts at {first:g}, not at a coarse code")
+    step = trim.OFFSET_COARSE_STEP
+    fine = spice.require(found, [f"offset_fine_{index}" for index in range(step + 1)])
+    table.update(zip(range(int(first), int(first) + step + 1), fine))
+    return table
 
 
 def extract_model(bench, trim_codes, offset_code):

@@ -12,6 +12,7 @@ NOMINAL = 7
 TRIM_CODES = 16
 OFFSET_NOMINAL = 32
 OFFSET_CODES = 64
+OFFSET_COARSE_STEP = 9  # codes 0, 9, ..., 63 bound seven groups
 
 
 def measured_codes():
@@ -30,7 +31,7 @@ class Measurement:
     vcm: float
     outputs: dict
     leg_table: list  # output at code 128 with leg 1 at trim codes 0 to 15
-    offset_table: list  # output less vret at code 0 with the op-amp at offset codes 0 to 63
+    offset_table: dict  # output less vret at code 0 with the op-amp at each measured offset code
     return_resistance: float = 1.0
     reference_current: float = 100e-6
     feedback_ratio: float = 1.0 / 8.0  # Rf over one leg
@@ -45,9 +46,15 @@ class Measurement:
             raise MeasurementError(f"outputs at codes {missing} are missing")
         if len(self.leg_table) != TRIM_CODES:
             raise MeasurementError(f"the leg table needs {TRIM_CODES} outputs, got {len(self.leg_table)}")
-        if len(self.offset_table) != OFFSET_CODES:
-            raise MeasurementError(f"the offset table needs {OFFSET_CODES} outputs, got {len(self.offset_table)}")
-        numbers = [self.vret, self.vcm, *self.outputs.values(), *self.leg_table, *self.offset_table, self.return_resistance]
+        if not isinstance(self.offset_table, dict):
+            raise MeasurementError("the offset table must map offset codes to outputs")
+        codes = list(self.offset_table)
+        if any(not isinstance(code, int) or not 0 <= code < OFFSET_CODES for code in codes):
+            raise MeasurementError(f"the offset table holds codes outside 0 to {OFFSET_CODES - 1}: {codes}")
+        if not set(coarse_offset_codes()) <= set(codes):
+            raise MeasurementError(f"the offset table needs the coarse codes {coarse_offset_codes()}, got {sorted(codes)}")
+        numbers = [self.vret, self.vcm, *self.outputs.values(), *self.leg_table, *self.offset_table.values(),
+                   self.return_resistance]
         try:
             finite = np.all(np.isfinite(np.asarray(numbers, dtype=float)))
         except (TypeError, ValueError):
@@ -122,9 +129,13 @@ class Result:
     offset_residual: float = 0.0  # output less vret at code 0 with offset_code applied
 
 
+def coarse_offset_codes():
+    return list(range(0, OFFSET_CODES, OFFSET_COARSE_STEP))
+
+
 def pick_offset(table):
-    """The offset code whose output at code 0 lies nearest vret."""
-    return int(np.argmin(np.abs(np.asarray(table, dtype=float))))
+    """The measured offset code whose output at code 0 lies nearest vret, the lower code on a tie."""
+    return min(sorted(table), key=lambda code: abs(table[code]))
 
 
 def residual_term(measurement, residual):

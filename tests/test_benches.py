@@ -488,3 +488,48 @@ def test_table_and_trim_sweeps_put_each_code_on_the_pins(tmp_path):
     assert [round(value) for value in trims[:, 1]] == list(range(16))
     assert set(np.round(trims[:, 2])) == {trim.NOMINAL}
     assert set(np.round(trims[:, 3])) == {codes[8]} == {128}
+
+
+# offset search: a swept source stands in for the offset code, and a line for the output less vret
+
+def offset_search_log(tmp_path, expression):
+    from dac import trim
+
+    lines = ["* offset search", "voffsetindex index 0 0", "rindex index 0 1k", ".control",
+             *deck.offset_search_control("voffsetindex", expression, trim.OFFSET_CODES, trim.OFFSET_COARSE_STEP),
+             ".endc", ".end"]
+    return spice.values(spice.run("\n".join(lines) + "\n", tmp_path, "offset_search"))
+
+
+@pytest.mark.parametrize("expression, first, code", [("1e-4 * (v(index) - 20.4)", 18, 20),
+                                                     ("-1e-4 * (v(index) - 20.6)", 18, 21),
+                                                     ("1e-4 * (v(index) - 62.2)", 54, 62),
+                                                     ("1e-4 * (v(index) - 0.3)", 0, 0),
+                                                     ("1e-4 * (v(index) - 27)", 27, 27)])
+def test_offset_search_measures_the_group_that_crosses_zero(tmp_path, expression, first, code):
+    from dac import trim
+
+    table = flow.offset_table(offset_search_log(tmp_path, expression))
+    assert min(code for code in table if code not in trim.coarse_offset_codes()) == first + 1
+    assert set(range(first, first + 10)) <= set(table)
+    assert trim.pick_offset(table) == code
+
+
+@pytest.mark.parametrize("expression, code", [("1e-4 * (v(index) + 5)", 0), ("-1e-4 * (v(index) + 5)", 0),
+                                              ("1e-4 * (v(index) - 70)", 63), ("-1e-4 * (v(index) - 70)", 63)])
+def test_offset_search_without_a_crossing_takes_the_end_nearer_zero(tmp_path, expression, code):
+    from dac import trim
+
+    assert trim.pick_offset(flow.offset_table(offset_search_log(tmp_path, expression))) == code
+
+
+def test_offset_table_without_its_group_fails():
+    found = {f"offset_coarse_{code:02d}": 1e-4 * code for code in range(0, 64, 9)}
+    with pytest.raises(spice.SimulationError):
+        flow.offset_table(found)
+    found.update({"offset_first": 18.0, **{f"offset_fine_{index}": 1e-4 for index in range(9)}})
+    with pytest.raises(spice.SimulationError):
+        flow.offset_table(found)
+    found.update({"offset_first": 20.0, "offset_fine_9": 1e-4})
+    with pytest.raises(spice.SimulationError, match="group"):
+        flow.offset_table(found)

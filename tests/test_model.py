@@ -69,7 +69,7 @@ def measurement_from_model(parameters, folder, environment, name, **pins):
     count = len(trim.measured_codes())
     return trim.Measurement(vret=vret, vcm=vcm, outputs=dict(zip(trim.measured_codes(), found[:count])),
                             leg_table=list(found[count:count + trim.TRIM_CODES]),
-                            offset_table=list(found[count + trim.TRIM_CODES:] - vret),
+                            offset_table=dict(enumerate(found[count + trim.TRIM_CODES:] - vret)),
                             return_resistance=pins.get("vret_resistance", 1.0))
 
 
@@ -100,7 +100,7 @@ def test_picker_keeps_the_nominal_code_with_vcm_above_vret(tmp_path, environment
     assert trim.search(measurement).codes == [7] * 7
 
 
-OFFSET_TABLE = [1e-4 * (code - 40) for code in range(64)]
+OFFSET_TABLE = {code: 1e-4 * (code - 40) for code in range(64)}
 
 
 def synthetic(zero, vret, vcm, return_resistance=1.0):
@@ -159,26 +159,29 @@ def test_missing_code_fails():
                                          ([1e-4 * (code - 20.4) for code in range(64)], 20),
                                          ([1e-4 * (code - 20.6) for code in range(64)], 21)])
 def test_offset_code_is_the_one_nearest_vret(table, code):
-    assert trim.pick_offset(table) == code
+    assert trim.pick_offset(dict(enumerate(table))) == code
+    assert trim.pick_offset(dict(reversed(list(enumerate(table))))) == code
 
 
-def test_offset_table_of_the_wrong_length_fails():
+@pytest.mark.parametrize("table", [{code: value for code, value in OFFSET_TABLE.items() if code != 63},
+                                   {**OFFSET_TABLE, 64: 0.0}, list(OFFSET_TABLE.values())])
+def test_offset_table_without_a_coarse_code_or_with_a_stray_one_fails(table):
     outputs = {code: 1.4 + code * LSB for code in trim.measured_codes()}
     with pytest.raises(ValueError):
-        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16, offset_table=OFFSET_TABLE[:63])
+        trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16, offset_table=table)
 
 
 def test_nan_in_the_offset_table_fails():
     outputs = {code: 1.4 + code * LSB for code in trim.measured_codes()}
-    table = list(OFFSET_TABLE)
-    table[12] = float("nan")
+    table = dict(OFFSET_TABLE)
+    table[18] = float("nan")
     with pytest.raises(ValueError):
         trim.Measurement(vret=1.4, vcm=1.4, outputs=outputs, leg_table=[1.525] * 16, offset_table=table)
 
 
 def test_offset_code_at_a_range_end_is_reported():
     measurement = synthetic(1.4, vret=1.4, vcm=1.4)
-    measurement.offset_table = [1e-4 * (code + 5) for code in range(64)]
+    measurement.offset_table = {code: 1e-4 * (code + 5) for code in range(64)}
     result = trim.search(measurement)
     assert result.offset_code == 0 and "offset" in result.at_range_end
 

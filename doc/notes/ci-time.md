@@ -33,3 +33,64 @@ KLU is not neutral for the trim search. At tt sample 1 the search picked code 7 
 With KLU, the clean-clone CI run of commit 36c91cd (empty HOME, 8 cores) took 27 min 43 s and ended in SIGNOFF PASS on both configurations. The spec group took 1474 s and the faults 101 s.
 
 The last clean-clone run before submission, of commit 506f191 (which changes only two documentation scripts against 36c91cd), took 27 min 12 s and ended in SIGNOFF PASS on both configurations.
+
+# DC decks that went on after a failed operating point
+
+## What failed
+
+In the clean-clone CI run of commit 36c91cd, 39 of the 141 linearity runs logged failed gmin and source stepping and then a transient operating point in their trim or extraction deck (ff_cold sample 3 and tt samples 7, 19 and 49 among them), and those runs took 76 s on average against 29 s for the rest. The decks went on from that point. The same happened here in `signoff sim signoff/dac.toml linearity --corner tt --samples 20 -j 2 --out build/lin_tt_before` on commit 3493ee5 (trim decks of samples 7, 14 and 19, extraction decks of samples 7 and 19) and in `signoff sim signoff/dac.toml linearity --corner ff_cold --samples 5 -j 3 --out build/lin_ffcold_before` (trim decks of samples 3, 4 and 5; this run was made on commit e84a677 with dac/spice.py as at 3493ee5, whose decks are those of 3493ee5, since the check below would have stopped the failing samples).
+
+ngspice 45 writes these lines on stderr, which dac/spice.py appends to the log after stdout, so the log does not show where they belong:
+
+```
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+```
+
+## Cause
+
+Running the logged decks again by hand with stdout and stderr in one stream (`stdbuf -oL -eL ngspice -b`) placed each failure.
+
+- The first operating point never failed. In the trim deck of tt sample 7 a later point of the first DC sweep failed: sweeping to each point in turn, the sweep to code 896 was the first to fall back. In the extraction deck of sample 7 the second `op` failed, at code 1023 with every trim at 15.
+- An `op` after `alter` does not start from the previous solution. A second `op` with nothing altered took 22 Newton iterations again, as many as the first. A DC sweep gains nothing either: each point of a sweep whose pins do not change took 24 iterations, as many as an `op` from zero, and a sweep of one sky130 nfet_g5v0d10v5 took 5 iterations at every point, as many as its first (a diode took 8, then about 3).
+- The level shifters were not the cause. On the failing `op` of tt sample 7 (code 1023, every trim at 15), `.nodeset` cards on the set, set_n and out nodes of all 38 shifters at their states for that code still ended in the transient fallback, and so did cards on all 623 circuit nodes at the solution itself.
+- With gmin and source stepping off and the transient fallback deselected (`.option gminsteps=0 srcsteps=0` and `optran 1 0 0 0 10u 0`), ngspice printed the last Newton iterate and marked one node unconverged: xdut.xloop.xdecoder.xdec_t3.x at 3.29999 V, the node between the PMOS devices of leg t3's AOI gate. At codes 896 to 1023 every device on it is off, and only the junctions' gmin (1e-12 S) holds it, about 10 uV below vdd, where the iteration does not settle within reltol = 1e-6. The same `op` converged in 30 iterations at reltol = 1e-5 and in 29 at gmin = 1e-11 S with reltol = 1e-6. gmin = 1e-15 S left more such nodes unconverged, by millivolts.
+- At ff_cold the extraction deck's every `op` from zero needed gmin stepping. There the last iterate of the `op` at code 0 had the summing node at 0.62 V and out at 2.19 V: the loop had wandered off. `.nodeset v(out)=1.4` alone let all five operating points of ff_cold sample 3 converge directly.
+
+The transient fallback is not a DC solution, and it spoiled more than its own point. In the trim deck of tt sample 7 the fallback put out at code 896 68 uV low, and every later output of that ngspice run 6.5 uV high: out_0128 and table_07 are the same circuit state and differed by 6.48 uV, against 0.003 uV in a run without a fallback. In the extraction deck of sample 7, out at code 1023 came 75 uV low. So the linearity figures of the samples with a fallback were wrong. With the fix below, tt sample 7's trimmed INL is 0.2435 LSB, not the 0.2865 LSB that the CI run of 36c91cd gave as the worst at tt, and samples 14 and 19 take other trim codes.
+
+## Fix
+
+Since commit a70d500 every DC deck of the whole DAC that dac/deck.py writes (trim, extraction, all codes, model_pins, the whole bench's static deck) carries `gmin=1e-11` with KLU, and a `.nodeset` that puts out at the ideal level of the code of its first operating point (0 in every deck today). benches/ramp.sp carries both by hand. The noise deck keeps the default solver and gmin, as before. The trim deck reads the supplies, vret and vcm from the first point of its sweep (code 0) in place of an `op` at the same state.
+
+Since commit e7a5048 dac/spice.py fails every run whose log holds "Note: Transient op started", naming the steppings that failed, and the noise bench uses the same check. Only the tests' ideal model ladder is let through (its 1 mOhm switches beside 1e-12 S off switches leave a few codes to the fallback, which for a network without capacitors is the DC solution). Plain decks that signoff runs itself (the ramp, steps, transfer and others) are not covered by it; signoff notes a transient operating point in their runs.
+
+## Result
+
+`signoff sim signoff/dac.toml linearity --corner tt --samples 20 -j 2 --out build/lin_tt_after`, `... --corner ff_cold --samples 20 -j 2 --out build/lin_ffcold_after` and `... --corner ss_cold,ss_hot,ff_hot --samples 20 -j 3 --out build/lin_rest_after` on commit a70d500 logged no transient operating point in any of their 105 runs. Some decks still needed gmin stepping at one or two points, which completed there, so those points are DC solutions: the trim decks of tt samples 9, 10 and 19, ff_cold samples 5 and 9, ss_cold and ss_hot samples 1, 8 and 12 and ff_hot samples 5 and 9, and the extraction decks of ff_cold's nominal run, ss_hot's nominal run and samples 5, 7 and 13, and ff_hot sample 16. At ss_cold every extraction deck took gmin stepping at four or five of its five operating points. There the last Newton iterate of the `op` at code 0 from zero had out at 0.025 V and the summing node at 0.065 V, with or without the guess for out and one for the summing node. Guesses for the nine internal nodes of the op-amp, each about 0.1 V from the solution (tail 2.5 V, pbias 1.7 V, the pair's drains 2.2 V, cbias 0.8 V, its divider 0.4 V, mirror 1.1 V, first and zero 1.0 V), let that `op` converge directly (ss_cold sample 1). They are not in the decks, because they name the op-amp's internal nodes and would have to follow each change of its netlist.
+
+CPU seconds (user) of each deck, run again by hand from its run folder, the deck before and the deck after side by side on the same machine:
+
+| Deck | tt 1 | tt 7 | tt 14 | tt 19 | ff_cold 1 | ff_cold 3 | ff_cold 5 |
+|---|---|---|---|---|---|---|---|
+| trim, before | 6.6 | 23.7 * | 18.6 * | 25.1 * | 5.6 | 25.7 * | 37.5 * |
+| trim, after | 5.9 | 4.8 | 5.5 | 7.0 | 5.5 | 5.9 | 10.5 |
+| extraction, before | 2.0 | 22.8 * | 2.7 | 21.6 * | 7.8 | 10.3 | 13.8 |
+| extraction, after | 2.0 | 3.2 | 2.0 | 2.5 | 3.0 | 2.9 | 3.3 |
+
+A star marks a deck with a transient operating point. The extraction decks of ff_cold before took gmin stepping at four or five of their five operating points. The 14 decks took 224 s before and 65 s after. The whole linearity bench at tt, 20 samples with two jobs, took 415 s of user time before and 288 s after.
+
+For the samples that had no fallback and kept their trim codes, the largest change of out was 0.12 uV in the trim decks and 0.09 uV in the op-amp's operating points of the extraction decks, and no linearity figure moved by more than 0.0001 LSB, the printed resolution. A branch resistance read from two internal nodes moved by at most 1.2 parts in 10^4 (b4_sum of tt sample 11, 3810.95 against 3811.39 Ohm, 24 mV across it), which is the 1e-6 reltol of those nodes' 1.4 V on a different path of iterations.
+
+## Profile of the DC decks
+
+- Trim: about 2.4 s of set-up and 3.4 ms a Newton iteration, and 24 to 44 iterations at each of its 31 points, from zero or from the previous point alike. Dropping the separate `op` saves one of 32 solutions.
+- Extraction: five operating points of 24 to 34 iterations, 2 to 3 s in all once none falls back.
+- model_trimmed and model_untrimmed: 1.6 s each, three iterations an operating point of the network model; nothing worth changing.
+- Ramp: `signoff sim signoff/dac.toml ramp --corner tt --out build/ramp_before` (deck of commit 3493ee5) took 237 s of user time and `--out build/ramp_after` on commit a70d500 203 s. Its 1024 outputs moved by at most 0.052 uV, and INL and DNL stayed 0.0167 and 0.0052 LSB. Both runs needed gmin stepping at two or three points, which completed.
