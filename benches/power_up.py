@@ -10,6 +10,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 from dac.metrics import MeasurementError  # noqa: E402
+from dac.spice import check_run_log  # noqa: E402
 from dac.waveform import read_columns, settling_time  # noqa: E402
 from make_decks import POWER_ABSENT, POWER_END  # noqa: E402
 
@@ -40,6 +41,7 @@ def measure(time, out, return_current, reference_current, supply_current):
 
 
 def main(folder):
+    check_run_log(folder)
     table = read_columns(folder / "power_up.txt", 5)
     if table.shape[1] != 5:
         raise MeasurementError(f"{folder / 'power_up.txt'} holds {table.shape[1]} columns, not time, out and three currents")

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from dac.spice import check_run_log  # noqa: E402
 from dac.waveform import read_columns, settling_time  # noqa: E402
 
 STEP_TIME = 1e-6
@@ -12,6 +13,7 @@ HALF_BAND = 0.5 / 1024  # 0.5 LSB of the 1 V span
 
 
 def main(folder):
+    check_run_log(folder)
     table = read_columns(folder / "settling.txt", 2)
     time, out = table[:, 0], table[:, -1]
     final = out[-1]

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dac.loop import falling_corner, loop_gain, phase_at, phase_margin  # noqa: E402
+from dac.spice import check_run_log  # noqa: E402
 from dac.waveform import read_columns  # noqa: E402
 
 
@@ -16,6 +17,7 @@ def complex_column(table, index):
 
 
 def main(folder):
+    check_run_log(folder)
     voltages = read_columns(folder / "stability_voltage.txt", 9)
     currents = read_columns(folder / "stability_current.txt", 5)
     network = read_columns(folder / "stability_feedback.txt", 9)

@@ -11,6 +11,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
 from dac.metrics import MeasurementError  # noqa: E402
+from dac.spice import check_run_log  # noqa: E402
 from dac.waveform import excursion, glitch_impulse, largest_deviation, read_columns, settling_time  # noqa: E402
 from make_decks import STEP_CODES, step_times  # noqa: E402
 
@@ -88,6 +89,7 @@ def measure(time, out, summing, vcm, rail):
 
 
 def main(folder):
+    check_run_log(folder)
     table = read_columns(folder / "steps.txt", 5)
     if table.shape[1] != 5:
         raise MeasurementError(f"{folder / 'steps.txt'} holds {table.shape[1]} columns, not time and four voltages")

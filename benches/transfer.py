@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dac.spice import require, values  # noqa: E402
+from dac.spice import check_run_log, require, values  # noqa: E402
 
 CODES = [0, 1, 63, 64, 127, 128, 255, 256, 383, 384, 511, 512, 639, 640, 767, 768, 895, 896, 1022, 1023]
 VCM = 1.4
@@ -16,7 +16,7 @@ FEET = ["t4_foot"] + [f"b{bit}_foot" for bit in range(7)]
 
 
 def main(folder):
-    found = values((folder / "run.log").read_text())
+    found = values(check_run_log(folder))
     levels = np.array(require(found, [f"out_{code:04d}" for code in CODES]))
     step = (levels[-1] - levels[0]) / 1023
     errors = (levels - levels[0] - step * np.array(CODES)) / step

@@ -64,6 +64,18 @@ def check_operating_points(log):
     return log
 
 
+def check_run_log(folder):
+    """signoff's ngspice log of a plain deck, run.log in folder, unless an operating point in it fell back to a
+    transient one."""
+    path = Path(folder) / "run.log"
+    if not path.is_file():
+        raise SimulationError(f"there is no ngspice log {path}")
+    try:
+        return check_operating_points(path.read_text())
+    except SimulationError as error:
+        raise SimulationError(f"{path}: {error}") from None
+
+
 def values(log):
     """{name: last value} of every 'name = number' line."""
     found = {}

@@ -295,4 +295,39 @@ One reviewer who had no part in the plan read the specification, the architectur
 
 The reviewer checked and found to hold: every device at least 0.17 V out of triode at ss, -40 C, 3.0 V and at ff, 125 C, 3.6 V, full scale (first-stage output 0.827 V); a gain of 95.8 dB at ff, 125 C against 78.6 dB for the old op-amp in the same load; phase margins at least the old op-amp's at every corner and both codes, the least 71.9 degrees; a trim range of at least 3.25 mV either way over 20 samples; a worst trimmed offset of 0.135 mV over 60 samples at tt; an untrimmed offset sigma of 0.69 mV; the trim pair's current density and its own 0.19 mV of offset sigma; and 244 uA of supply current at tt and full scale. Noise, slewing, settling and start-up were not checked by the reviewer, and are covered by the noise, steps and settling rows.
 
-Two details were built differently from the plan. The tree switches are PMOS in an n-well tied to vret, where the taps leave them no body effect, rather than NMOS with their body on vss. And the string carries about 1 uA rather than 2 uA.
+Three details were built differently from the plan. The tree switches are PMOS in an n-well tied to vret, where the taps leave them no body effect, rather than NMOS with their body on vss. The string carries about 1 uA rather than 2 uA. And the trim deck measures the offset at every ninth code (0, 9, ..., 63) and then at every code of the group in which it changes sign, 18 codes rather than 64. The offset falls by one string unit times the gm ratio at each code, so it is monotonic and the nearest code lies in that group. On the nominal run and two samples at tt the search picked the same codes as with all 64, and the trim deck took 11.8 s rather than 21.8 s (``sim linearity tt --samples 2``).
+
+Review of the integration work
+------------------------------
+
+These cases come from a reading of the integration work (the gate rail, the drivers' change and the steps, noise, supply-rejection and step-guard benches) with two runs at tt, and from the logs of the CI run of commit 36c91cd. Cases 1 and 2 are faults of the power-down, which the power modes answer. Only the datasheet's power-up sentence, which they showed to be wrong, is answered here, as row I1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 29 29
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The datasheet said that out sits between about 1.4 and 2.4 V until both supplies are up. With vdd absent and the references up, out sits at 0.70 V while vret feeds the leg feet, and a 10 us vdd ramp swings out from 0.70 to 1.74 V and back before it settles.
+     - minor
+     - The datasheet gives the power-up deck's figures at tt: 0.70 V and 46.9 uA from vret with vdd at 0 V, and on the 10 us ramp a peak of 1.74 V at 7.0 us, a low of 0.69 V and settling within 0.5 LSB at 10.1 us. The power-down that stops this current is open with the power modes.
+     - benches/power_up.sp with its post script and tests/test_power_up.py, run by hand: ``signoff sim benches/power_up.toml power_up --corner tt`` on commit 0484413.
+   * - I3
+     - The glitch figure counted the ideal one-LSB step. A clean first-order step through the loop (time constant about 55 ns) read about 54 pV s in the 1 us window, which also took as final a value 0.011 to 0.015 LSB short of the settled output, while the gate rail's recovery adds about 100 pV s over 10 us.
+     - minor
+     - The glitch is the carry step's area less that of a one-LSB reference step in the same direction that moves bit 0 alone (512 to 513 rising, 513 to 512 falling), each against the output at the end of a 10 us hold. The area after the first microsecond is printed apart as the rail's recovery, in the own row gate_rail_recovery (doc/notes/steps-carry-glitch.md).
+     - ``tests/test_steps.py::test_first_order_steps_read_no_glitch_either_way``, ``test_planted_runts_read_their_area_with_sign_and_the_larger_counts``, ``test_runt_on_the_reference_counts_against_the_carry`` and ``test_rail_tail_of_each_carry_and_the_larger``. The goal row glitch_carry at every corner (README results table) stays in signoff/pending.
+   * - I4
+     - In the CI run of commit 36c91cd, 39 of the 141 linearity runs fell back to a transient operating point in their trim or extraction deck after gmin and source stepping failed, and took 76 s on average against 29 s. The fallback is not a DC solution. It put every later output of tt sample 7's trim deck 6.5 uV high, and that sample's trimmed INL is 0.2435 LSB, not the 0.2865 LSB reported.
+     - serious
+     - Every DC deck of the whole DAC runs KLU with a junction gmin of 1e-11 S, which lets the decoder's floating PMOS stack nodes settle, and starts out at the level of its first code. dac/spice.py fails any run whose log shows a transient operating point, and the trim deck reads the supplies from its sweep's first point rather than from a separate operating point (doc/notes/ci-time.md).
+     - ``tests/test_benches.py::test_run_fails_on_a_transient_operating_point`` and ``test_dc_decks_carry_the_convergence_aids_and_start_out_at_the_first_code``. ``sim linearity`` at the five corners with 20 samples on commit a70d500 logged no transient operating point in 105 runs (doc/notes/ci-time.md), and the linearity rows of every CI run since rest on such decks.
+   * - N1
+     - The 84 dB for the 12-bit mode must come from the first stage. The output stage's gain is gm2 against the 20 kOhm load, so doubling its current buys under 6 dB, and 2.5 times its current would break the 500 uA row.
+     - serious
+     - The first stage's NMOS mirror became a self-biased wide-swing cascode mirror (the plan above), with no added bias current.
+     - Own row opamp_gain_84 beside the locked opamp_gain at every corner, opamp_headroom with the new devices at ss_cold and 3.0 V, and supply_rejection (README results table).

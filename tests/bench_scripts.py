@@ -11,3 +11,11 @@ def load(path):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+# the ngspice log of a deck whose operating points converged directly
+CLEAN_LOG = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNo. of Data Rows : 1\n"
+
+
+def clean_run_log(folder):
+    (Path(folder) / "run.log").write_text(CLEAN_LOG)

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ import pytest
 
 from dac import deck, extract, flow, spice
 from dac.metrics import MeasurementError
-from bench_scripts import load
+from bench_scripts import clean_run_log, load
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB = 1.0 / 1024
@@ -181,6 +182,7 @@ def test_trimmed_offset_is_taken_against_vret():
 # post scripts of the benches
 
 def test_settling_post_gives_the_time_of_a_first_order_step(tmp_path, capsys):
+    clean_run_log(tmp_path)
     tau = 0.1e-6
     time = np.linspace(0, 7e-6, 70001)
     out = 1.4 + np.where(time < 1e-6, 0.0, 0.5 * (1 - np.exp(-(time - 1e-6) / tau)))
@@ -223,6 +225,7 @@ def test_transfer_post_fails_on_a_missing_code(tmp_path):
 
 
 def test_ramp_post_finds_a_known_step(tmp_path, capsys):
+    clean_run_log(tmp_path)
     codes = np.arange(1024)
     levels = 1.4 + LSB * codes + np.where(codes >= 300, 0.25 * LSB, 0.0)
     np.savetxt(tmp_path / "ramp.txt", np.column_stack([codes, levels]))
@@ -233,6 +236,7 @@ def test_ramp_post_finds_a_known_step(tmp_path, capsys):
 
 
 def test_ramp_post_fails_on_a_short_sweep(tmp_path):
+    clean_run_log(tmp_path)
     np.savetxt(tmp_path / "ramp.txt", np.column_stack([np.arange(1000), np.arange(1000) * LSB]))
     with pytest.raises(MeasurementError):
         load("benches/ramp.py").main(tmp_path)
@@ -264,6 +268,7 @@ def write_probe_files(folder, frequency, gains, driver=200.0, load_resistance=20
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_stability_post_gives_each_loop_its_own_margin(tmp_path, capsys, order):
+    clean_run_log(tmp_path)
     frequency = np.logspace(1, 9, 2001)
     loops = [two_pole(frequency, 1e4, 300.0, 5e6), two_pole(frequency, 1e4, 300.0, 50e6)]
     loops = [loops[index] for index in order]
@@ -279,6 +284,7 @@ def test_stability_post_gives_each_loop_its_own_margin(tmp_path, capsys, order):
 
 
 def test_stability_post_fails_when_the_runs_disagree(tmp_path):
+    clean_run_log(tmp_path)
     frequency = np.logspace(1, 9, 201)
     gain = two_pole(frequency, 1e4, 300.0, 5e6)
     write_probe_files(tmp_path, frequency, [gain, gain])
@@ -533,3 +539,40 @@ def test_offset_table_without_its_group_fails():
     found.update({"offset_first": 20.0, "offset_fine_9": 1e-4})
     with pytest.raises(spice.SimulationError, match="group"):
         flow.offset_table(found)
+
+
+# plain decks of the whole DAC: each post script fails the run on a transient operating point
+
+PLAIN_DECK_POSTS = ["benches/ramp.py", "benches/settling.py", "benches/stability.py", "benches/steps.py",
+                    "benches/transfer.py", "benches/operating_point.py", "benches/power_up.py"]
+
+
+@pytest.mark.parametrize("script", PLAIN_DECK_POSTS)
+def test_post_fails_on_a_transient_operating_point(tmp_path, script):
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    with pytest.raises((spice.SimulationError, SystemExit), match="transient"):
+        load(script).main(tmp_path)
+
+
+@pytest.mark.parametrize("script", PLAIN_DECK_POSTS)
+def test_post_without_the_ngspice_log_fails(tmp_path, script):
+    with pytest.raises((spice.SimulationError, SystemExit), match="run.log"):
+        load(script).main(tmp_path)
+
+
+def test_operating_point_post_passes_a_stepped_operating_point(tmp_path, capsys):
+    (tmp_path / "run.log").write_text(STEPPED_LOG)
+    load("benches/operating_point.py").main(tmp_path)
+    assert capsys.readouterr().out == ""
+
+
+def test_every_plain_deck_of_the_whole_dac_has_a_post_that_checks_its_operating_points():
+    import tomllib
+
+    benches = [bench for path in ("signoff/dac.toml", "benches/power_up.toml")
+               for bench in tomllib.loads((ROOT / path).read_text())["bench"]]
+    for bench in benches:
+        deck = bench.get("deck")
+        if deck and re.search(r"^\+.*\bdac10(_loop)?\s*$", (ROOT / deck).read_text(), re.M):
+            post = bench.get("post", "").split()[-1:]
+            assert post and post[0] in PLAIN_DECK_POSTS, bench["name"]

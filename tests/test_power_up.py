@@ -3,7 +3,7 @@ import pytest
 
 from dac import spice
 from dac.metrics import MeasurementError
-from bench_scripts import load
+from bench_scripts import clean_run_log, load
 
 power_up = load("benches/power_up.py")
 LSB = 1 / 1024
@@ -47,17 +47,20 @@ def test_higher_bump_is_the_peak_in_either_order_and_only_a_later_dip_is_the_low
 
 
 def test_record_is_read_from_its_file(tmp_path, capsys):
+    clean_run_log(tmp_path)
     np.savetxt(tmp_path / "power_up.txt", np.column_stack(record()))
     power_up.main(tmp_path)
     assert spice.values(capsys.readouterr().out)["vret_feeds_absent_ua"] == pytest.approx(45.8)
 
 
 def test_missing_record_fails(tmp_path):
+    clean_run_log(tmp_path)
     with pytest.raises(MeasurementError):
         power_up.main(tmp_path)
 
 
 def test_record_cut_short_fails(tmp_path):
+    clean_run_log(tmp_path)
     columns = np.column_stack(record())
     np.savetxt(tmp_path / "power_up.txt", columns[columns[:, 0] < 20e-6])
     with pytest.raises(MeasurementError):
@@ -65,6 +68,7 @@ def test_record_cut_short_fails(tmp_path):
 
 
 def test_record_with_a_missing_column_or_a_value_that_is_not_a_number_fails(tmp_path):
+    clean_run_log(tmp_path)
     columns = np.column_stack(record())
     np.savetxt(tmp_path / "power_up.txt", columns[:, :4])
     with pytest.raises(MeasurementError):

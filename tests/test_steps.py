@@ -6,7 +6,7 @@ import pytest
 from dac import spice
 from dac.metrics import MeasurementError
 from dac.waveform import excursion, glitch_impulse, largest_deviation, window
-from bench_scripts import load
+from bench_scripts import clean_run_log, load
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB = 1 / 1024
@@ -212,6 +212,7 @@ def test_drift_after_a_full_step_keeps_its_sign():
 
 
 def test_record_without_the_rail_fails(tmp_path):
+    clean_run_log(tmp_path)
     time, out = synthetic_record()
     flat = np.full(len(time), 1.4)
     np.savetxt(tmp_path / "steps.txt", np.column_stack([time, out, flat, flat]))
@@ -220,6 +221,7 @@ def test_record_without_the_rail_fails(tmp_path):
 
 
 def test_missing_record_fails(tmp_path):
+    clean_run_log(tmp_path)
     with pytest.raises(MeasurementError):
         steps.main(tmp_path)
 
@@ -230,6 +232,7 @@ def write_record(path, time, out, columns=5):
 
 
 def test_full_record_is_read_back(tmp_path, capsys):
+    clean_run_log(tmp_path)
     time, out = synthetic_record(runts={"rise_carry": (3 * LSB, 20e-9)})
     write_record(tmp_path, time, out)
     steps.main(tmp_path)
@@ -237,6 +240,7 @@ def test_full_record_is_read_back(tmp_path, capsys):
 
 
 def test_record_cut_short_fails(tmp_path):
+    clean_run_log(tmp_path)
     time, out = synthetic_record()
     keep = time < time[-1] - 2e-6
     write_record(tmp_path, time[keep], out[keep])
@@ -245,6 +249,7 @@ def test_record_cut_short_fails(tmp_path):
 
 
 def test_record_with_a_value_that_is_not_a_number_fails(tmp_path):
+    clean_run_log(tmp_path)
     time, out = synthetic_record()
     out[len(out) // 2] = np.nan
     write_record(tmp_path, time, out)
@@ -253,6 +258,7 @@ def test_record_with_a_value_that_is_not_a_number_fails(tmp_path):
 
 
 def test_record_with_an_extra_column_fails(tmp_path):
+    clean_run_log(tmp_path)
     time, out = synthetic_record()
     write_record(tmp_path, time, out, columns=6)
     with pytest.raises(MeasurementError):

@@ -69,7 +69,7 @@ The transient fallback is not a DC solution, and it spoiled more than its own po
 
 Since commit a70d500 every DC deck of the whole DAC that dac/deck.py writes (trim, extraction, all codes, model_pins, the whole bench's static deck) carries `gmin=1e-11` with KLU, and a `.nodeset` that puts out at the ideal level of the code of its first operating point (0 in every deck today). benches/ramp.sp carries both by hand. The noise deck keeps the default solver and gmin, as before. The trim deck reads the supplies, vret and vcm from the first point of its sweep (code 0) in place of an `op` at the same state.
 
-Since commit e7a5048 dac/spice.py fails every run whose log holds "Note: Transient op started", naming the steppings that failed, and the noise bench uses the same check. Only the tests' ideal model ladder is let through (its 1 mOhm switches beside 1e-12 S off switches leave a few codes to the fallback, which for a network without capacitors is the DC solution). Plain decks that signoff runs itself (the ramp, steps, transfer and others) are not covered by it; signoff notes a transient operating point in their runs.
+Since commit e7a5048 dac/spice.py fails every run whose log holds "Note: Transient op started", naming the steppings that failed, and the noise bench uses the same check. Only the tests' ideal model ladder is let through (its 1 mOhm switches beside 1e-12 S off switches leave a few codes to the fallback, which for a network without capacitors is the DC solution). signoff itself only notes a transient operating point in the runs of the plain decks. So every plain deck of the whole DAC (ramp, steps, supply_rejection, opamp_dc, stability, settling, supply, transfer and the power-up deck) has a post script that reads signoff's ngspice log, run.log, and fails the run on the same line. Those without a figure of their own to compute use benches/operating_point.py.
 
 ## Result
 

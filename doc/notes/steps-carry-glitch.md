@@ -146,3 +146,17 @@ Out sits low while the rail recharges, after either carry. Each step now starts 
 The part of the rail's effect that falls inside the first microsecond stays in each step's area. Extrapolating each tail back to the pin edge with the rail's 2.6 us time constant puts it at about 13 to 24 pV s of each carry's area and 2 to 3 pV s of each reference's, all with out low. So it lowers the rising glitch and raises the falling glitch's magnitude by about 11 to 21 pV s.
 
 The settling rows stay met at every corner in the same run, the slowest being 0.960 us (0 to 1023, ss_hot) and 0.113 us at the carry (511 to 512, ss_hot).
+
+## The drivers' change under the new measure
+
+To see what the drivers' change does under the measure against reference steps, the steps bench ran on the op-amp with the offset trim with and without it: `signoff sim signoff/dac.toml steps --corner tt,ss_cold,ss_hot,ff_cold,ff_hot -j 3 --out build/steps_main` on commit 30b7bbb, and the same command on a scratch copy of that commit with the rail inverter's pull-up back at w = 6 and xsum_pa back at w = 4, the sizes before commit c139b97 (the copy was not kept). Areas are in pV s.
+
+| Corner | Rising glitch, before | Rising glitch, with the change | Falling glitch, before | Falling glitch, with the change | glitch_carry, before | glitch_carry, with the change |
+|---|---|---|---|---|---|---|
+| tt | 195.8 | 112.1 | -61.9 | -38.9 | 195.8 | 112.1 |
+| ss_cold | 180.1 | 86.4 | -28.3 | -79.6 | 180.1 | 86.4 |
+| ss_hot | 184.1 | 77.3 | -84.9 | -112.0 | 184.1 | 112.0 |
+| ff_cold | 221.8 | 137.0 | -38.3 | -69.5 | 221.8 | 137.0 |
+| ff_hot | 494.9 | 207.5 | -21.9 | -60.9 | 494.9 | 207.5 |
+
+The change lowers the rising carry's glitch by 84 to 287 pV s at every corner, as it did under the old measure. The falling carry's grows in magnitude by 27 to 51 pV s at four corners and shrinks by 23 pV s at tt. The worst figure falls from 494.9 to 207.5 pV s, both at ff_hot on the rising carry, and the goal of 100 pV s is met at ss_cold only. The reference steps read within 2 pV s of each other with and without the change. The op-amp with the offset trim and its six shifters moved each figure by at most 2.2 pV s against the run on commit 17f9b54 above. The rail's recovery was 31 to 66 pV s before the change and 32 to 52 pV s with it. The carry's settling stays within 0.17 us in every run.
