@@ -161,6 +161,6 @@ The ladder core (layout/dac_core.tcl, drawn by `make`) measures 318.5 x 554.5 um
 
 ## Using the trim
 
-The trim search needs the outputs at code 0 for every offset code, and at the middle offset code the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C, 3.3 V and dvdd 1.8 V. It picks the offset code whose output at code 0 lies nearest vret. It takes the offset at the middle code as the output at code 0 less vret, removes the offset and return-pin terms from the weights with the ladder's output conductance, and picks the seven leg codes together, against the share of each output that the chosen offset code leaves. A code at either end of its range is reported, since it means that the leg or the offset is outside the trim's reach. For example, a sample at tt whose op-amp sat 1.18 mV low at the middle code got offset code 42 and kept -0.04 mV (`signoff sim signoff/dac.toml linearity --corner tt --samples 2`, sample 1, on commit 8359324, schematic op-amp and extracted core).
+The trim search needs the outputs at code 0 for every ninth offset code (0, 9, ..., 63) and for every code of the group of nine in which the output crosses vret, and at the middle offset code the outputs at code 0, codes 1 to 64 one bit at a time, each multiple of 128, and leg 1 at every trim code, all at 27 C, 3.3 V and dvdd 1.8 V. It picks the measured offset code whose output at code 0 lies nearest vret. Each offset code moves the output by the same step in the same direction, so that code is the nearest of all 64. It takes the offset at the middle code as the output at code 0 less vret, removes the offset and return-pin terms from the weights with the ladder's output conductance, and picks the seven leg codes together, against the share of each output that the chosen offset code leaves. A code at either end of its range is reported, since it means that the leg or the offset is outside the trim's reach. For example, a sample at tt whose op-amp sat 1.18 mV low at the middle code got offset code 42 and kept -0.04 mV (`signoff sim signoff/dac.toml linearity --corner tt --samples 2`, sample 1, on commit 8359324, schematic op-amp and extracted core).
 
 vcm and vret are best taken from one 1.4 V source. At code 0 no current flows in Rf, so the ladder sees the summing node against vret, and any difference between vcm and vret acts as op-amp offset. The offset code removes a difference that is there at the trim, within the limits given under Ports, while a difference that appears after it meets the code-dependent noise gain and adds INL. Before the offset trim existed, 3 mV either way raised the worst trimmed INL over 60 samples at tt from 0.348 to 0.744 LSB (`signoff sim signoff/dac.toml linearity --corner tt --samples 60 --at vcm_offset=-3m,3m` on commit 830586e, schematic), which is about the size of a change after the trim. With vcm 1 mV above vret the model agreed with the transistors within 0.0017 LSB on the extracted core (`signoff sim signoff/dac.toml agreement --corner tt --at vcm_offset=1m`, commit 2d11adc).
