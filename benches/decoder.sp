@@ -12,17 +12,17 @@ vsupply_shifters vdd_shifters 0 {vdd}
 * decoder leaks at cold, so it is lowered for the idle current.
 .option gmin=1e-15
 
-* code pins at dvdd levels, shifted to vdd as in dac10
-xshift_code9 vdd_shifters dvdd 0 code9 code9_high level_shifter
-xshift_code8 vdd_shifters dvdd 0 code8 code8_high level_shifter
-xshift_code7 vdd_shifters dvdd 0 code7 code7_high level_shifter
-xshift_code6 vdd_shifters dvdd 0 code6 code6_high level_shifter
-xshift_code5 vdd_shifters dvdd 0 code5 code5_high level_shifter
-xshift_code4 vdd_shifters dvdd 0 code4 code4_high level_shifter
-xshift_code3 vdd_shifters dvdd 0 code3 code3_high level_shifter
-xshift_code2 vdd_shifters dvdd 0 code2 code2_high level_shifter
-xshift_code1 vdd_shifters dvdd 0 code1 code1_high level_shifter
-xshift_code0 vdd_shifters dvdd 0 code0 code0_high level_shifter
+* code pins at dvdd levels, shifted to vdd as in dac10, force off
+xshift_code9 vdd_shifters dvdd 0 0 vdd_shifters code9 code9_high level_shifter_force0
+xshift_code8 vdd_shifters dvdd 0 0 vdd_shifters code8 code8_high level_shifter_force0
+xshift_code7 vdd_shifters dvdd 0 0 vdd_shifters code7 code7_high level_shifter_force0
+xshift_code6 vdd_shifters dvdd 0 0 vdd_shifters code6 code6_high level_shifter_force0
+xshift_code5 vdd_shifters dvdd 0 0 vdd_shifters code5 code5_high level_shifter_force0
+xshift_code4 vdd_shifters dvdd 0 0 vdd_shifters code4 code4_high level_shifter_force0
+xshift_code3 vdd_shifters dvdd 0 0 vdd_shifters code3 code3_high level_shifter_force0
+xshift_code2 vdd_shifters dvdd 0 0 vdd_shifters code2 code2_high level_shifter_force0
+xshift_code1 vdd_shifters dvdd 0 0 vdd_shifters code1 code1_high level_shifter_force0
+xshift_code0 vdd_shifters dvdd 0 0 vdd_shifters code0 code0_high level_shifter_force0
 
 xdut vdd 0 code9_high code8_high code7_high code6_high code5_high code4_high code3_high code2_high code1_high code0_high
 + sum_t1 sum_t2 sum_t3 sum_t4 sum_t5 sum_t6 sum_t7 ret_t1 ret_t2 ret_t3 ret_t4 ret_t5 ret_t6 ret_t7

@@ -1,4 +1,7 @@
 * Bench supplies, references and load of the DAC
+* 100 GOhm from every node to ground lets the operating point's gmin steps pass the power
+* control's nA-level nodes. It leaks at most 36 pA from a node at vdd.
+.option rshunt=1e11
 .param vdig = {dvdd}
 .func bit(value, position) {floor(value / pow(2, position)) - 2 * floor(value / pow(2, position + 1))}
 
@@ -17,5 +20,8 @@ vreturn return 0 1.4
 .param return_resistance = 1
 rreturn return vret {return_resistance}
 ibiassource 0 ibias 10u
+* pd held low through a driver's 1 kOhm
+vpowerdown powerdown 0 0
+rpowerdown powerdown pd 1k
 
 cload out 0 10p

@@ -14,11 +14,11 @@ rdata data_pin d 1k
 vclock clock_pin 0 pwl(0 0 400n 0 405n {dvdd} 410n {dvdd} 415n 0 600n 0 605n {dvdd} 610n {dvdd} 615n 0)
 rclock clock_pin clk 1k
 
-* each flop into its shifter and a decoder input, as a code bit
+* each flop into the shifter of its reset value, force off, and a decoder input
 xreset_flop clk d rst_n 0 0 dvdd dvdd q_reset sky130_fd_sc_hd__dfrtp_1
 xset_flop clk d rst_n 0 0 dvdd dvdd q_set sky130_fd_sc_hd__dfstp_1
-xreset_shifter vdd dvdd 0 q_reset reset_high level_shifter
-xset_shifter vdd dvdd 0 q_set set_high level_shifter
+xreset_shifter vdd dvdd 0 0 vdd q_reset reset_high level_shifter_force0
+xset_shifter vdd dvdd 0 0 vdd q_set set_high level_shifter_force1
 xreset_buffer reset_high reset_buffer vdd 0 thermo_decoder_input
 xset_buffer set_high set_buffer vdd 0 thermo_decoder_input
 

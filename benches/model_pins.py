@@ -30,10 +30,10 @@ def pins_deck(title, parameters, dvdd, control, vref_resistance=10, vcm_resistan
     drive them."""
     if not Path(osdi).is_file():
         raise spice.SimulationError(f"{osdi} does not exist: compile model/dac10_pins.va with openvaf")
-    values = " ".join(f"{name}={value:.12g}" for name, value in parameters.items())
+    values, vref_resistance = deck.model_card(parameters, vref_resistance)
     lines = [f"* {title}", ".option reltol=1e-8 vntol=1e-9 abstol=1e-12",
              f"vdigital dvdd 0 {dvdd:.12g}",
-             "vreference reference 0 0.4", f"rreference reference vref {vref_resistance:g}",
+             "vreference reference 0 0.4", f"rreference reference vref {vref_resistance:.12g}",
              f"vcommon common 0 {1.4 + vcm_offset:.12g}", f"rcommon common vcm {vcm_resistance:g}",
              "vreturn return 0 1.4", f"rreturn return vret {vret_resistance:g}"]
     for pin in pin_names():

@@ -14,7 +14,7 @@ ibiassource 0 ibias 10u
 
 * The follower takes the DAC's place at code 0, where Rf carries no current and the output is
 * the summing node.
-xdut vdd 0 vcm out out ibias vret vref offset5 offset4 offset3 offset2 offset1 offset0 opamp
+xdut vdd 0 vcm out out ibias vret vref 0 vdd offset5 offset4 offset3 offset2 offset1 offset0 opamp
 cload out 0 10p
 
 * offset pins at vdd levels through 1 kOhm, following vindex, one code a volt

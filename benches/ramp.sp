@@ -7,7 +7,7 @@
 * and out at code 0's level for the sweep's first point (doc/notes/ci-time.md).
 .nodeset v(out)=1.4
 
-xdut vdd dvdd 0 vref vcm vret ibias out
+xdut vdd dvdd 0 vref vcm vret ibias pd out
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3

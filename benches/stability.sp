@@ -4,14 +4,14 @@
 .include fixture_trim.spice
 
 * two DACs, at code 0 and at code 1023, each with its own probe between drive and out
-xzero vdd dvdd 0 vref vcm vret ibias drive_zero out sum_zero sum_zero
+xzero vdd dvdd 0 vref vcm vret ibias pd drive_zero out sum_zero sum_zero
 + zero9 zero8 zero7 zero6 zero5 zero4 zero3 zero2 zero1 zero0
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3
 + trim7_0 trim7_1 trim7_2 trim7_3
 + offset5 offset4 offset3 offset2 offset1 offset0
 + dac10_loop
-xfull vdd dvdd 0 vref vcm vret ibias_full drive_full out_full sum_full sum_full
+xfull vdd dvdd 0 vref vcm vret ibias_full pd drive_full out_full sum_full sum_full
 + full9 full8 full7 full6 full5 full4 full3 full2 full1 full0
 + trim1_0 trim1_1 trim1_2 trim1_3 trim2_0 trim2_1 trim2_2 trim2_3 trim3_0 trim3_1 trim3_2 trim3_3
 + trim4_0 trim4_1 trim4_2 trim4_3 trim5_0 trim5_1 trim5_2 trim5_3 trim6_0 trim6_1 trim6_2 trim6_3

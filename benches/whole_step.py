@@ -35,6 +35,13 @@ def trim_switches():
     return found
 
 
+
+def reset_value(pin):
+    """The level that power-down forces on a pin's shifter: code 0, trim 7 and offset code 32."""
+    if pin.startswith("trim"):
+        return int(int(pin[-1]) < 3)
+    return int(pin == "offset5")
+
 def shifters():
     """The 44 shifters as dac10 places them, each into its next stage.
 
@@ -45,7 +52,7 @@ def shifters():
     switches = trim_switches()
     lines = []
     for pin in PINS:
-        lines.append(f"xshift_{pin} vdd dvdd 0 {pin} {pin}_high level_shifter")
+        lines.append(f"xshift_{pin} vdd dvdd 0 0 vdd {pin} {pin}_high level_shifter_force{reset_value(pin)}")
         if pin.startswith("code"):
             lines += [f"xbuffer_{pin} {pin}_high {pin}_buffer vdd 0 thermo_decoder_input",
                       f"xrail_{pin} {pin}_buffer {pin}_rail vdd 0 thermo_decoder_rail"]

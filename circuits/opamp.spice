@@ -1,6 +1,6 @@
 * Two-stage Miller op-amp with a cascoded PMOS input pair and a resistor-ratio offset trim
 
-.subckt opamp vdd vss inp inn out ibias vret vref
+.subckt opamp vdd vss inp inn out ibias vret vref cut cut_n
 + offset5 offset4 offset3 offset2 offset1 offset0
 
 * bias from the 10 uA input
@@ -164,6 +164,15 @@ xcoarse_4c coarse_4c coarse_3e offset4 vret opamp_switch
 xcoarse_4d coarse_4c coarse_3g offset4_n vret opamp_switch
 xcoarse_5a tap_coarse coarse_4a offset5 vret opamp_switch
 xcoarse_5b tap_coarse coarse_4c offset5_n vret opamp_switch
+
+* bias cut for power-down
+* ibias goes to vss as well as pbias to vdd, since pbias alone would leave the sink mirroring
+* 10 uA from vdd. The first-stage output is pulled down so that the output NMOS cannot fight
+* the park switch while the bias dies. These come last so that every device above keeps the
+* mismatch draw that a sample's seed gave it before they were added.
+xcut_ibias ibias cut vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcut_pbias pbias cut_n vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcut_first first cut vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Starting guesses from the tt operating point at vcm = 1.4 V. Without them every
 * operating point of the closed loop needs gmin stepping. They change no solution

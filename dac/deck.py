@@ -85,7 +85,7 @@ def dut():
     pins = " ".join(f"code{bit}" for bit in range(ladder.BITS - 1, -1, -1))
     trims = " ".join(f"trim{leg}_{bit}" for leg in range(1, ladder.LEGS + 1) for bit in range(4))
     offsets = " ".join(f"offset{bit}" for bit in range(OFFSET_BITS - 1, -1, -1))
-    return f"xdut vdd dvdd 0 vref vcm vret ibias out {pins} {trims} {offsets} dac10"
+    return f"xdut vdd dvdd 0 vref vcm vret ibias pd out {pins} {trims} {offsets} dac10"
 
 
 def set_code(code, vdig):
@@ -141,11 +141,18 @@ def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=N
     return "\n".join(lines) + "\n"
 
 
+def model_card(parameters, vref_resistance):
+    """The model card's values, and vref's source resistance with the series switch of the parameters added."""
+    values = " ".join(f"{name}={value:.12g}" for name, value in parameters.items() if name != "vref_series")
+    return values, vref_resistance + parameters.get("vref_series", 0.0)
+
+
 def model_deck(title, parameters, control, vref_resistance=10, vcm_resistance=10, vret_resistance=1, vcm_offset=0.0):
-    """The network model on the testbench's pins, whose sources are those of benches/fixture.spice."""
-    values = " ".join(f"{name}={value:.12g}" for name, value in parameters.items())
+    """The network model on the testbench's pins, whose sources are those of benches/fixture.spice. A vref_series
+    among the parameters, the DAC's own series switch, adds to vref's source resistance."""
+    values, vref_resistance = model_card(parameters, vref_resistance)
     lines = [f"* {title}", ".option reltol=1e-8 vntol=1e-9 abstol=1e-12",
-             "vreference reference 0 0.4", f"rreference reference vref {vref_resistance:g}",
+             "vreference reference 0 0.4", f"rreference reference vref {vref_resistance:.12g}",
              f"vcommon common 0 {1.4 + vcm_offset:.12g}", f"rcommon common vcm {vcm_resistance:g}",
              "vreturn return 0 1.4", f"rreturn return vret {vret_resistance:g}",
              ".model network dac10_model " + values,

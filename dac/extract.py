@@ -20,7 +20,9 @@ from .trim import OFFSET_CODES, OFFSET_NOMINAL
 
 CELL = "dac_core"
 CORE = "xdut.xloop.xcore."
-PORTS = {"vref": "vref", "vret": "vret", "sum": "xdut.sum", "out": "out", "vcm": "vcm"}
+# The core's vref is the ladder's side of the vref series switch, whose resistance is taken apart as SERIES.
+PORTS = {"vref": "xdut.xloop.vref_ladder", "vret": "vret", "sum": "xdut.sum", "out": "out", "vcm": "vcm"}
+SERIES = "vref_series"
 OPAMP_CODES = (0, 512, 1023)
 UNIT = "sky130_fd_pr__res_high_po_1p41"
 TRIM = "sky130_fd_pr__res_high_po_0p35"
@@ -174,6 +176,7 @@ def control(vdig, trim_codes, offset_code, netlist):
         lines += set_code(code, vdig) + ["op"]
         lines += print_value(f"opamp_out_{code}", node("out")) + print_value(f"opamp_sum_{code}", node("sum"))
         lines += print_value(f"opamp_vcm_{code}", node("vcm")) + print_value(f"opamp_vret_{code}", node("vret"))
+    lines += print_value(SERIES, f"({node('vref')} - v(vref)) / i(vreference)")
     lines += set_code(0, vdig)
     for end in OFFSET_ENDS:
         lines += set_offset(end, vdig) + ["op"] + print_value(f"offset_end_{end}", f"{node('out')} - {node('vret')}")
@@ -223,9 +226,12 @@ def parameters(values, offset_code):
         if value is None or not np.isfinite(value) or value <= 0:
             raise MeasurementError(f"branch {name} reads {value}, not a positive resistance")
         found[name] = value
-    return found | opamp(values, offset_code)
+    series = values.get(SERIES)
+    if series is None or not np.isfinite(series) or series <= 0:
+        raise MeasurementError(f"the vref series switch reads {series}, not a positive resistance")
+    return found | opamp(values, offset_code) | {SERIES: series}
 
 
 def names():
     return (list(plan()) + [f"opamp_{what}_{code}" for code in OPAMP_CODES for what in ("out", "sum", "vcm", "vret")]
-            + [f"offset_end_{end}" for end in OFFSET_ENDS])
+            + [f"offset_end_{end}" for end in OFFSET_ENDS] + [SERIES])

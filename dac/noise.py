@@ -11,7 +11,7 @@ from .metrics import MeasurementError
 
 BOLTZMANN = 1.380649e-23
 CELSIUS = 273.15
-GROUPS = ("opamp", "ladder", "feedback", "switches", "trim", "level_shifters", "decoder", "bench")
+GROUPS = ("opamp", "ladder", "feedback", "switches", "trim", "level_shifters", "decoder", "power_control", "bench")
 
 # leaf sources of one device in ngspice's noise vectors (anything else is a sum of them)
 MOS_SOURCE = re.compile(r"^onoise\.m\.(?P<path>.+)\.m[^.]+\.(?P<source>1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$")
@@ -22,7 +22,8 @@ KIT_RESISTOR = re.compile(r"^(?P<device>.+)\.x0\.(rbody|rhead)$")
 GENERATOR = re.compile(r"^(?P<prefix>(?:.+\.)?)rnoise_(?P<instance>[^.]+)$")
 TOTALS = ("frequency", "inoise_spectrum", "onoise_spectrum")
 CORE = "xdut.xloop.xcore."
-BLOCKS = (("xdut.xloop.xopamp.", "opamp"), ("xdut.xloop.xdecoder.", "decoder"), ("xdut.xloop.xshift_", "level_shifters"))
+BLOCKS = (("xdut.xloop.xopamp.", "opamp"), ("xdut.xloop.xdecoder.", "decoder"), ("xdut.xloop.xshift_", "level_shifters"),
+          ("xdut.xloop.xpower.", "power_control"))
 
 
 def thermal(temperature_c):

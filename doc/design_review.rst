@@ -280,8 +280,8 @@ One reviewer who had no part in the plan read the specification, the architectur
    * - T1
      - The tap string runs from vret to vref and nothing opens it, so it would keep drawing about 1 uA from each pin in a power-down whose vret and vref currents must each stay under 1 uA (1.16 uA at ff and -40 C).
      - serious
-     - Open until the power modes land. The string's foot then hangs on the ladder side of the series switch that stops the ladder's 100 uA, which costs delta about 0.05 %.
-     - The power-down rows of the power-modes bench, which does not exist yet.
+     - The string's foot hangs on the ladder side of the vref series switch (vref_ladder), so power-down stops its current with the ladder's. Its 0.3 mV across the switch costs delta about 0.03 %.
+     - Rows power_down_vref_dvdd_on, power_down_vret_dvdd_on and the same with dvdd down (README results table).
    * - T2
      - The first netlist's string (1p41 units at l = 3.9 um, 1178 Ohm each) gave delta = 1.166 mV and, with a gm ratio of 0.129 rather than 1/8, a step of 0.151 mV at ss and -40 C with no mismatch, and up to 0.166 mV over 60 samples.
      - serious
@@ -331,3 +331,175 @@ These cases come from a reading of the integration work (the gate rail, the driv
      - serious
      - The first stage's NMOS mirror became a self-biased wide-swing cascode mirror (the plan above), with no added bias current.
      - Own row opamp_gain_84 beside the locked opamp_gain at every corner, opamp_headroom with the new devices at ss_cold and 3.0 V, and supply_rejection (README results table).
+
+Power modes: the plan
+---------------------
+
+This is the power-mode scheme as it was put to review, worked node by node. Its review follows in its own table.
+
+The DAC gains a vdd-level pin pd. A long-channel PMOS stack from vdd holds pd high when nothing drives it, and costs at most 1 uA when pd is held low. The DAC is powered down whenever off = pd or absent or hold is high, where absent is a dvdd-present detector on vdd and hold is the power-on hold. All of the power-mode logic sits on vdd, in one new block (power_control), and is static CMOS of g5v0d10v5 devices.
+
+Signals of power_control. Each of them is low when every node of the block is at 0 V, and each signal whose low state is unsafe is made from the others so that a short glitch on off cannot assert it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Signal
+     - Made by
+     - Drives
+   * - absent
+     - a ratioed inverter on vdd (NMOS gated by dvdd, long PMOS load of about 0.1 uA), then an inverter. It switches at dvdd of about 1.2 V, and draws nothing while dvdd is down.
+     - off
+   * - hold
+     - a replica of one unit ladder switch (0.5/0.5 um) in the vret p-well, gate on vgate and source on vret, fed about 100 nA from a long PMOS, into a Schmitt trigger. It is high while vgate - vret is below the threshold of a unit switch carrying 100 nA.
+     - off
+   * - run
+     - not off
+     - everything below
+   * - run_late
+     - run through an RC of about 100 ns (res_high_po and MIM) into a Schmitt trigger
+     - bias_on, connect
+   * - bias_on
+     - run or run_late. It rises with run and falls about 100 ns after it.
+     - op-amp bias (cut = not bias_on)
+   * - connect
+     - bias_on and run_late, buffered. It rises about 100 ns after run and falls about 100 ns after it, so a glitch on run shorter than that never closes the switch.
+     - series switch gate
+   * - ready
+     - bias_on through about 1 MOhm into 2 pF (about 2 us) into a Schmitt trigger, with an NMOS that empties the capacitor while bias_on is low
+     - park = not ready
+   * - release
+     - run and ready_late, where ready_late is ready through a second 100 ns RC and Schmitt trigger
+     - force = not release, to every level shifter
+
+The level shifters become two cells. The forcing-0 cell has an NMOS from set to vss gated by force, the forcing-1 cell one from set_n to vss, each 0.42/0.5 um against a 0.42/1 um PMOS load with the full vdd on its gate. Under each of the two input pull-downs of both cells sits a series NMOS gated by force_n (2/0.5 um), so a pull-down cannot fight the forcing device, and both edges keep the same delay. The reset values are code 0, trim 7 (bits 0 to 2 high, bit 3 low) and offset code 32 (offset5 high), so 22 shifters force 0 and 22 force 1.
+
+The op-amp gains three switches driven by cut and cut_n: an NMOS from ibias to vss, a PMOS from vdd to pbias, and an NMOS from the first-stage output to vss, so that the output NMOS cannot pull out down against the park switch while the bias dies. The offset-trim string's foot moves to the ladder side of the series switch (vref_ladder). A park switch (NMOS g5v0d10v5, body on vss, about 4/0.5 um) joins out to vcm while park is high. The series switch is an NMOS (body on vss, gate from connect on vdd, about 5 Ohm) between the vref pin and vref_ladder, which feeds every leg, trim leg and the string. Its gate is about 1 pF, driven from vdd, not from vgate.
+
+Node states. Normal is pd low with both supplies up; power-down is pd high, dvdd down, or the hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 22 44
+
+   * - Node
+     - Normal
+     - Power-down
+     - Entry, wake-up and power-up
+   * - shifter outputs
+     - register values
+     - forced: code 0, trim 7, offset 32
+     - Entry: forced at once. Wake: released last, after unpark. Power-up: forced while vdd logic works; below that every vdd node is near 0 V, which is code 0 at the decoder.
+   * - sum_* (sum-side gates)
+     - by code, high at vgate
+     - low (code 0)
+     - Low from entry to the end of wake-up.
+   * - ret_* (return-side gates), always-on gates
+     - by code, at vgate
+     - high at vgate
+     - Never collapsed, so the feet stay at vret through entry and wake-up.
+   * - vgate
+     - about vdd through 132 kOhm and 20 pF
+     - stays charged, leakage only
+     - Wake: no switch gate on it changes except the decoders' at the code's release, the droop printed. Power-up: lags vdd by about 2.6 us times its slope.
+   * - vref_ladder
+     - vref plus 0.5 mV (5 Ohm)
+     - floats to vret through the closed return switches, no current
+     - Entry: after the code is 0, so the feet never see vref without a return path. Wake: closes with out still parked and code 0, so the ladder's current goes to vret.
+   * - leg feet
+     - at vret or the summing node
+     - at vret through the return switches
+     - At vret throughout. Power-up: float (series switch open) until vgate exceeds vret by a unit threshold, then held.
+   * - sum
+     - vcm (virtual ground)
+     - at out = vcm through Rf, every sum-side switch open
+     - Entry: code 0 first, then bias cut and park, so the node goes from virtual ground to vcm through Rf. Wake: the op-amp wakes in a loop that the park switch loads, at code 0, so sum stays at vcm.
+   * - out
+     - vcm to vcm + 1 V
+     - parked at vcm within 50 mV
+     - Entry: falls with the code for about 100 ns, then parked. Wake: parked for at least 1 us after the bias returns, then released at code 0 (which is vcm), then the code step.
+   * - pbias, ibias, first-stage output
+     - biased
+     - vdd, vss, vss
+     - Wake: the bias needs about 0.6 us, well inside the 1 us park.
+   * - offset string
+     - 1 uA from vret to vref_ladder
+     - no current, at vret
+     - Follows vref_ladder.
+   * - pd
+     - driven low
+     - driven high or undriven (pull-up)
+     - Power-up with pd undriven: held high from vdd of about 1 V, so the DAC stays down until pd is driven low.
+
+Power-up in either supply order. The references are expected with vdd or after it, never before (see below). With vdd first, absent is high until dvdd passes about 1.2 V, so the DAC holds the power-down state, and dvdd's arrival starts a normal wake-up. With dvdd first, every vdd node is at 0 V while dvdd is up. The shifters' input pull-downs then see dvdd, but each sits over a series NMOS whose gate (force_n) is at 0 V, so no latch is set. As vdd rises, hold is high until the rail passes its threshold, which keeps force, cut and park. Hold is released only when vgate - vret exceeds a unit switch's threshold at 100 nA, so every return switch conducts when the series switch closes. On a 1 ms ramp the rail lags vdd by about 9 mV, so the release comes at vdd of about vret + 1 V, and on a 10 us ramp about 0.9 V later. The series switch closes only after run_late, about 100 ns after run, and out is parked for at least 1 us more.
+
+With the references up before vdd, nothing is driven. The series switch's gate is at 0 V and stops the ladder's path to vref, but the feedback resistor's feet still see vret through their junctions and out sees vdd (at 0 V) through the output PMOS's drain, so vret can feed a current into vdd through two junctions and Rf. The datasheet gives that current and out's level from a run, and asks for vdd before the references.
+
+Currents in power-down. vref and vret carry only leakage, since the ladder and string float at vret with the series switch open. vdd carries the detector's load (about 0.1 uA with dvdd up, none with it down), the replica's 100 nA, and leakage. pd held low adds its pull-up. The user's 10 uA into ibias goes to vss while ibias is shorted, and the datasheet says so.
+
+Rows, all our own in signoff/dac.toml: the vdd, vref and vret currents in power-down with dvdd up and down (at most 1 uA each); the lowest leg foot and summing node less vret in power-down and through entry, wake-up and power-up (at least -0.3 V); out parked within 50 mV of vcm; wake-up from pd falling to out within 0.5 LSB from codes 1023 and 512 (at most 10 us) with out between vret - 0.5 V and 2.45 V on the way; the rail's minimum at wake-up (printed); power-up with pd low and undriven, either supply first, on 10 us and 1 ms ramps (the same voltages and the peak vret and vref currents); the forced state over 5 mismatch samples with every register bit opposite to its reset value, at power-up and at pd entry (no wrong bit); and the series switch's on-resistance from -40 to 125 C against the full-scale row.
+
+Review of the power-mode plan
+-----------------------------
+
+One reviewer who had no part in the plan read the specification, the architecture and the plan above, and checked it by hand and with single-device decks of the kit at the five corners (a unit switch, the park and series switches, a Schmitt trigger and a shifter latch). The fixes below are built into the circuit in place of the plan's text where they differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 29 29
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The hold ends power-down as soon as the rail clears vret by a unit switch's threshold. On a 1 ms vdd ramp with the references up that comes at vdd of 1.83 V (ff, 125 C) to 2.32 V (ss, -40 C), where the op-amp's PMOS pair has no headroom (it needs vdd of about 2.45 to 2.85 V). At ff, 125 C and code 1023 the summing node would sit 0.33 V below vret for about 190 us.
+     - serious
+     - The supply order: vdd and dvdd in either order, and the references only once vdd is at its level, as the datasheet asks. With the references at 0 V while vdd ramps, the ladder carries no current when the hold ends, and once they rise the op-amp has its headroom. A second hold term, vdd against vcm from a small PMOS with its gate on vcm, was built first and taken out again, because its weak node made the whole DAC's operating point fail its gmin steps at ss_cold and ss_hot (doc/notes/power-control-first-cut.md). Falling vdd with the references up is outside the operating conditions in the same way.
+     - Rows power_on_lowest, power_on_out_low and power_on_out_high on 10 us and 1 ms ramps at every corner, references after vdd, and power_hold_rail for the rail term.
+   * - P2
+     - The replica's drain swings between vret and vdd, not vss and vdd, so a Schmitt trigger on it never sees a low input. At 1.405 V it does not switch at four of five corners and draws 11 to 56 uA, also through power-down.
+     - serious
+     - The replica's drain drives a PMOS against a long NMOS sink whose gate is on the same node, so the sink is weak exactly while the PMOS conducts. That node swings from vss to vdd and feeds the Schmitt trigger.
+     - The power-down vdd current rows of the power_modes bench, and the block bench's thresholds.
+   * - P3
+     - An off pulse of 100 to 140 ns cut the bias for a few tens of ns but left the ready capacitor above its threshold, so the code came back at once and the series switch closed again at code 1023 while the bias restarted, the clamp case of the plan itself.
+     - serious
+     - The ready capacitor is emptied by off itself, not by the bias cut, and release needs run, run_late and ready_late. Any off pulse that reaches the logic then restarts the whole wake sequence.
+     - The power_control block bench sweeps pd pulses of 50 ns to 3.4 us (rows power_pulse_release, at least 1 us from the bias's return to the code's release, and power_pulse_unsafe), and the planted fault tests/faults/release_without_ready.patch.
+   * - P4
+     - A 4/0.5 um park switch is 2.15 to 3.12 kOhm at 3.0 V, so it holds out within 50 mV only against about 20 uA, far less than the output stage can push while it wakes.
+     - minor
+     - The park switch is 40/0.5 um, about 0.3 kOhm at ss, 125 C and 3.0 V. The 50 mV row applies to steady power-down, and out's excursion through wake-up is its own printed row.
+     - Rows power_out_parked, power_wake_low and power_wake_high.
+   * - P5
+     - With pd held low and dvdd down, the pull-up's current adds to the power-down current and can pass 1 uA at ff.
+     - minor
+     - The dvdd-down row is taken with pd undriven, the case it exists for. The pull-up is two 0.75/100 um PMOS in series, 0.47 uA at ff, -40 C and 3.6 V, and counts in the supply current with pd low.
+     - Rows power_down_vdd_dvdd_off and supply_current.
+   * - P6
+     - The plan's dvdd detector, a ratioed inverter and then an inverter, had its polarity backwards and no hysteresis, so a slow dvdd ramp could chatter into off.
+     - minor
+     - The ratioed node feeds a Schmitt trigger directly. Its load is a long PMOS whose gate is on dvdd, so it draws nearly nothing with dvdd up. The detector switches at dvdd of 1.07 to 1.19 V rising (tt, ss and ff at both temperature ends).
+     - The block bench prints the detector's thresholds at every corner (row power_dvdd_threshold).
+   * - P7
+     - Wake-up from 1023 ends with a full-scale step, whose summing-node excursion is not a power-mode fault and could fail the -0.3 V row.
+     - minor
+     - The lowest foot and summing node through wake-up are taken until the code is released. The code step after it is the steps and settling benches' case.
+     - Row power_wake_lowest.
+   * - P8
+     - Found by the block bench, not the reviewer. With the code released by run, bias_on and ready_late, a pd pulse just longer than the entry delay cut the bias for about 65 ns at ff_hot, emptied ready, and the code came back 0.3 ns after the bias did, because ready_late lags ready by about 100 ns.
+     - serious
+     - ready itself takes part in the release (doc/notes/power-control-first-cut.md).
+     - Row power_pulse_release at every corner, and the planted fault tests/faults/release_without_ready.patch.
+   * - P9
+     - Found by the power-on bench, not the reviewer. With pd undriven on 1 pF and dvdd first, the pull-up could not lift pd with a 10 us vdd ramp, so the DAC woke at code 1023, out swung to 2.41 V and the summing node fell 0.35 V below vret at ss_cold before pd arrived and powered it down.
+     - serious
+     - A 3.2 pF MIM capacitor from vdd to pd lifts an undriven pd with the ramp, and the datasheet limits the pin's own capacitance (doc/notes/power-control-first-cut.md).
+     - Rows power_on_lowest, power_on_out_low and power_on_out_high with pd open, on 10 us and 1 ms ramps, either supply first.
+
+Three details were built differently from the plan. Entry waits about 2 us (1.6 to 2.5 us over the corners), not 100 ns, before the bias is cut, out parked and the series switch opened, so that out has settled at vcm when the park switch closes. A park switch of 40 um closing on an output still near 2.4 V would pull it down in a few ns and couple about half of that step into the summing node through the feedback capacitor. A pd pulse shorter than that delay therefore only forces code 0 and lets it go again, with the bias, the series switch and the output untouched. The series switch closes with the bias (connect is bias_on buffered), since at code 0 and with out parked nothing can pull the summing node. And each long device is a stack of 0.42/20 um devices, the longest that the simulation models bin.
+
+The reviewer checked and found to hold: the forcing NMOS flips a latch in 0.9 to 1.2 ns at -40 C and 3.0 V and still flips it at vdd 1.4 V; the shifter with the series NMOS switches at dvdd 1.45 V against vdd 3.6 V; about 885 um of series switch gives 5.0 Ohm at ss, 125 C and 3.0 V with 0.95 pF of gate; the return switches at the hold's release leave the feet 0.11 to 0.18 V below vret; the vref and vret power-down currents are leakage only; the entry order; a wake-up of about 3.2 to 4.1 us; connect stays low from vdd 0.8 to 2 V while the hold is asserted; and no node floats in power-down. The op-amp's own wake transient, the references arriving with vdd, the pd pin's capacitance, mismatch and the 12-bit product were not checked by the reviewer.

@@ -339,15 +339,20 @@ def options_and_guesses(text):
     return [line for line in text.splitlines() if line.startswith((".option", ".nodeset v(out)"))]
 
 
+# the fixture's own shunt from every node, which every deck of the whole DAC carries
+FIXTURE_SHUNT = ".option rshunt=1e11"
+
+
 @pytest.mark.parametrize("first_code, vcm_offset, level", [(0, 0.0, "1.4"), (512, 0.0, "1.9"), (1023, 1e-3, "2.40002344")])
 def test_dc_decks_carry_the_convergence_aids_and_start_out_at_the_first_code(first_code, vcm_offset, level):
     text = deck.transistor_deck("t", "header.spice", "cells.spice", 1.8, ["op"], vcm_offset=vcm_offset, first_code=first_code)
-    assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu gmin=1e-11", f".nodeset v(out)={level}"]
+    assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu gmin=1e-11", f".nodeset v(out)={level}",
+                                         FIXTURE_SHUNT]
 
 
 def test_noise_decks_keep_the_default_solver_and_gmin():
     text = deck.transistor_deck("t", "header.spice", "cells.spice", 1.8, ["op"], dc=False)
-    assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13"]
+    assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13", FIXTURE_SHUNT]
 
 
 @pytest.mark.parametrize("code", [-1, 1024])
@@ -439,11 +444,11 @@ def instances(lines, cell):
 def test_every_code_and_trim_pin_reaches_its_block_through_one_shifter():
     lines = subcircuit((ROOT / "circuits/dac10.spice").read_text(), "dac10_loop")
     assert lines[0].split()[2:5] == ["vdd", "dvdd", "vss"]
-    shifters = instances(lines, "level_shifter")
+    shifters = instances(lines, "level_shifter_force0") + instances(lines, "level_shifter_force1")
     assert len(shifters) == 44
-    assert all(words[1:4] == ["vdd", "dvdd", "vss"] and len(words) == 7 for words in shifters)
-    assert sorted(words[4] for words in shifters) == sorted(PINS)
-    shifted = {words[4]: words[5] for words in shifters}
+    assert all(words[1:6] == ["vdd", "dvdd", "vss", "force", "force_n"] and len(words) == 9 for words in shifters)
+    assert sorted(words[6] for words in shifters) == sorted(PINS)
+    shifted = {words[6]: words[7] for words in shifters}
     assert len(set(shifted.values())) == 44 and not set(shifted.values()) & set(PINS)
     (decoder,), (core,), (opamp,) = (instances(lines, cell) for cell in ("thermo_decoder", "dac_core", "opamp"))
     assert decoder[3:13] == [shifted[pin] for pin in PINS[:10]]
@@ -451,6 +456,15 @@ def test_every_code_and_trim_pin_reaches_its_block_through_one_shifter():
     assert opamp[-7:-1] == [shifted[pin] for pin in PINS[38:]]
     assert not (set(decoder) | set(core) | set(opamp)) & set(PINS)
 
+
+
+def test_each_shifter_is_forced_to_its_pin_reset_value():
+    # code 0, every trim leg at 7 and the offset at 32
+    lines = subcircuit((ROOT / "circuits/dac10.spice").read_text(), "dac10_loop")
+    forced = {words[6]: int(words[-1][-1]) for cell in ("level_shifter_force0", "level_shifter_force1")
+              for words in instances(lines, cell)}
+    expected = {pin: 0 for pin in PINS} | {f"trim{leg}_{bit}": 1 for leg in range(1, 8) for bit in range(3)} | {"offset5": 1}
+    assert forced == expected
 
 def test_every_deck_gives_the_dac_its_dvdd_pin():
     top = subcircuit((ROOT / "circuits/dac10.spice").read_text(), "dac10")
@@ -544,7 +558,8 @@ def test_offset_table_without_its_group_fails():
 # plain decks of the whole DAC: each post script fails the run on a transient operating point
 
 PLAIN_DECK_POSTS = ["benches/ramp.py", "benches/settling.py", "benches/stability.py", "benches/steps.py",
-                    "benches/transfer.py", "benches/operating_point.py", "benches/power_up.py"]
+                    "benches/transfer.py", "benches/operating_point.py", "benches/power_up.py",
+                    "benches/power_modes.py", "benches/power_on.py"]
 
 
 @pytest.mark.parametrize("script", PLAIN_DECK_POSTS)

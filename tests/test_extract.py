@@ -17,7 +17,8 @@ PROBE = re.compile(r"@r\.xdut\.xloop\.xcore\.(\w+)\.x0\.rbody\[i\]")
 
 
 def net(node):
-    return node.removeprefix(extract.CORE).removeprefix("xdut.")
+    ports = {top: port for port, top in extract.PORTS.items()}
+    return ports.get(node, node.removeprefix(extract.CORE).removeprefix("xdut."))
 
 
 def evaluate(expression, voltages, resistors, resistances):

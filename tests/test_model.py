@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from dac import ladder, model, trim
+from dac import deck, ladder, model, trim
 from dac.flow import spice_environment
 from dac.metrics import dnl, inl
 
@@ -192,3 +192,10 @@ def test_residual_offset_adds_its_share_through_gout():
     assert term[0] == 0.0
     assert term[128] == pytest.approx(1e-3 / 8, rel=1e-9)
     assert term[512] == pytest.approx(4e-3 / 8, rel=1e-9)
+
+
+def test_series_switch_joins_the_reference_source_and_leaves_the_card():
+    values, resistance = deck.model_card({"gain": 1e5, "vref_series": 3.5}, 10)
+    assert "vref_series" not in values and "gain=100000" in values
+    assert resistance == 13.5
+    assert deck.model_card({"gain": 1e5}, 10)[1] == 10

@@ -221,7 +221,7 @@ def test_the_registers_instance_has_one_net_for_every_port_bit():
 def test_the_dac_takes_the_offset_pins_after_the_trim_pins():
     words = deck.dut().split()
     assert words[-8:] == ["trim7_3", *whole.OFFSET_PINS, "dac10"]
-    assert len(set(words[9:-1])) == 10 + 28 + 6
+    assert words[8:10] == ["pd", "out"] and len(set(words[10:-1])) == 10 + 28 + 6
 
 
 def test_the_static_offset_pins_follow_the_code():
