@@ -2,10 +2,10 @@
 .include ../circuits/dac10.spice
 
 * supplies and references
-* dvdd dips slowly for the detector and vgate for the rail hold. vgate sits 0.1 V under vdd, as
-* the rail does once charged.
-vsupply vdd 0 {vdd}
-vgate_source gate_source 0 pwl(0 {vdd - 0.1} 250u {vdd - 0.1} 300u 1.4 350u {vdd - 0.1})
+* dvdd dips slowly for the detector, and vdd for the rail hold, whose copy of the gate rail
+* follows vdd. vgate sits 0.1 V under vdd, as the rail does once charged.
+vsupply vdd 0 pwl(0 {vdd} 250u {vdd} 300u 1.8 350u {vdd})
+vgate_source gate_source 0 {vdd - 0.1}
 vdigital digital 0 pwl(0 {dvdd} 150u {dvdd} 200u 0 250u {dvdd})
 rdigital digital dvdd 1
 rgate_source gate_source vgate 10k
@@ -81,8 +81,8 @@ meas tran dvdd_present_v find v(dvdd) when v(xdut.present) = $&half rise=1 from=
 * rail hold, vgate - vret
 meas tran rail_low when v(xdut.rail_ok) = $&half fall=1 from=250u
 meas tran rail_high when v(xdut.rail_ok) = $&half rise=1 from=300u
-meas tran rail_low_gate find v(vgate) at=rail_low
-meas tran rail_high_gate find v(vgate) at=rail_high
+meas tran rail_low_gate find v(xdut.rail_copy) at=rail_low
+meas tran rail_high_gate find v(xdut.rail_copy) at=rail_high
 let rail_off_v = rail_low_gate - 1.4
 let rail_on_v = rail_high_gate - 1.4
 

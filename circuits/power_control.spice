@@ -22,11 +22,18 @@ xsense_p1 sense dvdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.
 xabsent sense present vdd vss power_control_schmitt
 
 * rail hold
-* A unit ladder switch in the vret p-well, fed about 100 nA, conducts once vgate - vret
+* A unit ladder switch in the vret p-well, fed about 100 nA, conducts once the rail less vret
 * passes a unit's threshold. The return switches then carry their legs with the feet
 * within about 0.2 V of vret. Every weak node of the block sits where normal operation wants
 * it when pulled to vss, so the operating point's gmin steps cross no threshold.
-xreplica replica vgate vret vret sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The switch's gate takes a copy of the gate rail, 330 kOhm into 8 pF from vdd with the rail's
+* 2.6 us time constant, not the rail itself. The rail carries the drivers, so the hold on it
+* closed a loop through the whole DAC that the operating point at each new code could not
+* solve without gmin steps.
+xrail_copy_r1 vdd rail_copy_mid vss sky130_fd_pr__res_high_po_0p35 l=165
+xrail_copy_r2 rail_copy_mid rail_copy vss sky130_fd_pr__res_high_po_0p35 l=165
+xrail_copy_c rail_copy vss sky130_fd_pr__cap_mim_m3_1 w=63 l=63
+xreplica replica rail_copy vret vret sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreplica_p1 replica vret replica_p_m1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreplica_p2 replica_p_m1 vret replica_p_m2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreplica_p3 replica_p_m2 vret vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -332,6 +332,61 @@ These cases come from a reading of the integration work (the gate rail, the driv
      - The first stage's NMOS mirror became a self-biased wide-swing cascode mirror (the plan above), with no added bias current.
      - Own row opamp_gain_84 beside the locked opamp_gain at every corner, opamp_headroom with the new devices at ss_cold and 3.0 V, and supply_rejection (README results table).
 
+Power modes: the earlier reviews' findings
+------------------------------------------
+
+The reviews of the plan beyond the specification, of the integration work and of the corrected power-mode plan showed these faults of the power-down before it was built. Each row gives what was built for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 29 29
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The pd pin had no valid driver while dvdd is absent, so pd floated or came from a random shifter (plan beyond the specification, 5).
+     - serious
+     - A weak internal pull-up on pd with 3.2 pF to vdd, a dvdd-present term on vdd that enters the same power-down, and shifters forced to their reset values.
+     - Rows power_dvdd_threshold, power_pd_pullup, forced_power_up, and power_on_* with pd open.
+   * - M2
+     - Collapsing the gate rail made wake-up and power-up slow and wild: out at 3.3 V for 4 us and the summing node at 0.87 V at tt (integration work, 1).
+     - serious
+     - The rail is never collapsed. Power-down forces the code, cuts the bias and parks out, and the rail's capacitor stays charged. A power-on hold keeps the power-down state until the rail is up.
+     - Rows power_wake_lowest, power_wake_full, power_wake_mid, power_wake_rail_min and power_on_*.
+   * - M3
+     - Opening every switch in power-down forward-biases each leg foot into the vret p-well, 36.5 uA from vret at tt (integration work, 2).
+     - serious
+     - The return-side switches and the termination stay closed and one series switch at the vref pin stops the ladder's current.
+     - Rows power_entry_lowest and power_down_vref_* and power_down_vret_* with dvdd up and down.
+   * - M4
+     - A wake-up released all at once drives the summing node onto its junctions for about 0.5 us (corrected power-mode plan, 1).
+     - serious
+     - Sequenced entry and wake-up: code 0 first and the rest about 2 us later, the bias and series switch back with out parked at code 0, out unparked at least 1 us later, then the code.
+     - Rows power_wake_lowest, power_wake_unpark, power_pulse_release and power_pulse_unsafe.
+   * - M5
+     - Blocking the shifters' pull-downs forces nothing (corrected power-mode plan, 2).
+     - serious
+     - Two shifter cells with a forcing NMOS on set or set_n by reset value and a series NMOS under each pull-down.
+     - Rows forced_power_up and forced_pd_entry, 5 mismatch samples at every corner.
+   * - M6
+     - A rail-ready test against vdd is always true on a normal ramp (corrected power-mode plan, 3).
+     - serious
+     - The hold senses the rail less vret with a replica unit switch in the vret p-well at about 100 nA, into a Schmitt trigger. The replica's gate takes a copy of the rail with the rail's time constant, unloaded, since the loaded rail closed a loop through the DAC that its operating points could not solve (doc/notes/power-control-first-cut.md).
+     - Row power_hold_rail and the power_on rows.
+   * - M7
+     - The series switch's gate on the gate rail would pull the rail down to about 2.33 V at each wake-up at ss_cold (corrected power-mode plan, 4).
+     - serious
+     - Its gate comes from vdd through the power control, its body is on vss, and it is 800 um wide (2.1 to 4.7 Ohm over the corners).
+     - Rows power_wake_rail_min and power_series_resistance.
+   * - M8
+     - Smaller: the falling carry's reference must fall too; pulling pbias alone leaves 10 uA from vdd; pd from dvdd logic cannot work while dvdd is down.
+     - minor
+     - The falling reference step (513 to 512) in the steps bench; ibias is held at vss as well; the datasheet asks for a vdd-level or open-drain driver.
+     - Row glitch_carry (pending), rows power_down_vdd_*, and doc/datasheet.md, Power modes.
+
 Power modes: the plan
 ---------------------
 
@@ -500,6 +555,6 @@ One reviewer who had no part in the plan read the specification, the architectur
      - A 3.2 pF MIM capacitor from vdd to pd lifts an undriven pd with the ramp, and the datasheet limits the pin's own capacitance (doc/notes/power-control-first-cut.md).
      - Rows power_on_lowest, power_on_out_low and power_on_out_high with pd open, on 10 us and 1 ms ramps, either supply first.
 
-Three details were built differently from the plan. Entry waits about 2 us (1.6 to 2.5 us over the corners), not 100 ns, before the bias is cut, out parked and the series switch opened, so that out has settled at vcm when the park switch closes. A park switch of 40 um closing on an output still near 2.4 V would pull it down in a few ns and couple about half of that step into the summing node through the feedback capacitor. A pd pulse shorter than that delay therefore only forces code 0 and lets it go again, with the bias, the series switch and the output untouched. The series switch closes with the bias (connect is bias_on buffered), since at code 0 and with out parked nothing can pull the summing node. And each long device is a stack of 0.42/20 um devices, the longest that the simulation models bin.
+Three details were built differently from the plan. Entry waits about 2 us (1.6 to 2.5 us over the corners), not 100 ns, before the bias is cut, out parked and the series switch opened, so that out has settled at vcm when the park switch closes. A park switch of 40 um closing on an output still near 2.4 V would pull it down in a few ns and couple about half of that step into the summing node through the feedback capacitor. A pd pulse shorter than that delay therefore only forces code 0 and lets it go again, with the bias, the series switch and the output untouched. The series switch closes with the bias (connect is bias_on buffered), since at code 0 and with out parked nothing can pull the summing node. Each long device is a stack of 0.42/20 um devices, the longest that the simulation models bin. And the rail hold's replica takes its gate from an unloaded copy of the rail with the same time constant, not from the rail.
 
 The reviewer checked and found to hold: the forcing NMOS flips a latch in 0.9 to 1.2 ns at -40 C and 3.0 V and still flips it at vdd 1.4 V; the shifter with the series NMOS switches at dvdd 1.45 V against vdd 3.6 V; about 885 um of series switch gives 5.0 Ohm at ss, 125 C and 3.0 V with 0.95 pF of gate; the return switches at the hold's release leave the feet 0.11 to 0.18 V below vret; the vref and vret power-down currents are leakage only; the entry order; a wake-up of about 3.2 to 4.1 us; connect stays low from vdd 0.8 to 2 V while the hold is asserted; and no node floats in power-down. The op-amp's own wake transient, the references arriving with vdd, the pd pin's capacitance, mismatch and the 12-bit product were not checked by the reviewer.

@@ -15,10 +15,11 @@ The analog macro dac10:
 | vdd | supply | 3.0 to 3.6 V | | analog, decoder and level-shifter supply |
 | dvdd | supply | 1.62 to 1.98 V | | input side of the level shifters |
 | vss | ground | 0 V | | ground and substrate |
-| vref | input | 0.4 V | at most 10 Ohm | top of the ladder, sinks a constant 100 uA and about 1 uA from the offset-trim string |
+| vref | input | 0.4 V | at most 10 Ohm | top of the ladder through the series switch ({{SERIES}} Ohm over the corners), sinks a constant 100 uA and about 1 uA from the offset-trim string, nothing in power-down |
 | vcm | input | 1.4 V, within +-1.5 mV of vret, held after the trim | | op-amp non-inverting input, no DC current |
 | vret | input | 1.4 V | at most 1 Ohm with its wiring | return of the steered-away current (0 to 100 uA with the code), top of the offset-trim string (about 1 uA), the switches' isolated p-well and deep n-well, and the n-well of the offset-trim switches |
-| ibias | input | 10 uA | | bias current into a diode-connected NMOS |
+| ibias | input | 10 uA | | bias current into a diode-connected NMOS, held at vss in power-down |
+| pd | input | vdd CMOS, or open | vdd-level or open-drain driver | power-down while high or open. An internal pull-up of {{PULLUP}} uA and 3.2 pF to vdd hold it high when undriven |
 | code[9:0] | input | dvdd CMOS, static | | through level shifters, code[9:7] to the decoder, code[6:0] to the binary legs |
 | trim1[3:0] to trim7[3:0] | input | dvdd CMOS, static | | through level shifters, trim of each thermometer leg, nominal code 7 |
 | offset[5:0] | input | dvdd CMOS, static | | through level shifters, op-amp offset trim, middle code 32 |
@@ -40,13 +41,30 @@ The register logic dac_registers (rtl/dac_registers.sv), on dvdd:
 
 ## Operation
 
-While rst_n is low the code is 0, every trim is 7 and the offset is 32, with or without a clock. rst_n should be held low from power-up until both supplies are up, because the shifters and the registers come up in unknown states, and once vdd is up the output can sit anywhere between about 1.4 and 2.4 V until the reset. Before vdd is up the output is below that range. With vdd at 0 V and dvdd, vref, vcm, vret and ibias up, out sits at 0.70 V, and vret feeds 46.9 uA, through the leg feet and the offset-trim string, 37.3 uA of it into vref and 9.5 uA into the vdd pin. When vdd then ramps from 0 to 3.3 V in 10 us with the DAC's code pins at 0 and every trim at 7, out rises to 1.74 V (7.0 us into the ramp, at 2.3 V of vdd), falls to 0.69 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, `signoff sim benches/power_up.toml power_up --corner tt` on commit 0484413). On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg. On a rising edge with offset_load high the offset register takes offset_in. The three loads are independent, so any of them can be written on the same edge.
+While rst_n is low the code is 0, every trim is 7 and the offset is 32, with or without a clock. Power-down (below) forces the same values on the shifters' outputs, so the DAC comes out of power-down at those values if the registers were reset meanwhile, and at the registers' values otherwise. On a rising clk edge with code_load high the code register takes code_in, so all ten bits move on one edge. On a rising edge with trim_load high the leg named by trim_select takes trim_in. A select of 0 writes no leg. On a rising edge with offset_load high the offset register takes offset_in. The three loads are independent, so any of them can be written on the same edge.
 
 The logic is timed for a 20 ns clock (50 MHz), with 4 ns of input and output delay on every port, 0.25 ns of clock uncertainty and a 5 % derate, at the slow (ss, 100 C and -40 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) libraries of sky130_fd_sc_hd. The stock OpenROAD flow (`benches/logic_flow.sh`, configuration in flow/) synthesises it to 97 cells: 22 flops with reset, 22 with set for the trim and offset bits at 1, 44 multiplexers, 7 decode gates and 2 buffers. Routed, with its port buffers and taps, it is 247 cells with 2781 um2 of cell area on a die of 4551 um2 (`signoff sim signoff/dac.toml logic_flow` on commit 9f16a37).
 
 Each switch pair is driven by a make-before-break driver in the decoder, whose high level is the gate rail vgate rather than vdd. The rail is vdd through 132 kOhm of res_high_po into 20 pF of MIM capacitance, a corner near 60 kHz, and the eight always-on feedback switches take their gates from it too. Every switch that conducts couples its gate into the summing node, so without the rail vdd ripple near 1 MHz reached the output 36.8 to 37.9 dB down at full scale (supply_rejection bench at the five corners on commit 77cc522, extracted core). A full-scale code change draws about 1.6 pC from the rail, and the steps bench reports how far it sags (doc/notes/supply-rejection-gate-rail.md). It recovers with a 2.6 us time constant, and the settling rows of the steps bench run with the rail in place.
 
-A shifter is eight MOS: an input inverter on dvdd, a cross-coupled g5v0d10v5 stage and an output inverter on vdd. It draws no static current in either state or during power-up in either supply order.
+A shifter is eleven MOS: an input inverter on dvdd, a cross-coupled g5v0d10v5 stage, an output inverter on vdd, and the three devices that force it (a forcing NMOS on one side of the latch and a series NMOS under each input pull-down). It draws no static current in either state. The forcing NMOS sits on set in the 22 shifters whose reset value is 0 and on set_n in the 22 whose reset value is 1.
+
+## Power modes
+
+pd high, or left open, powers the DAC down. So does dvdd below about 1.1 V (1.02 to 1.19 V rising over the corners), and so does the power-on hold while the gate rail is less than a unit switch's threshold above vret. In power-down every shifter output is forced to its reset value (code 0, trim 7, offset 32), so each pair's sum-side switch is open while its return-side switch and the termination stay closed and every leg foot stays at vret. A series switch between the vref pin and the ladder then opens, which stops the ladder's 100 uA and the offset-trim string's 1 uA, the op-amp's bias is cut (ibias held at vss and pbias at vdd), and out is parked at vcm through a switch of about 0.3 kOhm. The gate rail stays charged throughout.
+
+| Signal or transition | Behaviour |
+|---|---|
+| pd | vdd-level input. Logic on dvdd cannot drive it: while dvdd is down its drain diode would clamp pd near 0.6 V, which reads low, and its 1.62 V high does not read high against vdd at 3.6 V. Use a vdd-level or open-drain driver. The pull-up draws {{PULLUP}} uA from vdd while pd is held low |
+| Entry | pd rising forces code 0 at once. About 2 us later ({{ENTRY}} us over the corners), when out has settled at vcm, the bias is cut, out parked and the series switch opened. A pd pulse shorter than that only forces code 0 and lets it go again |
+| Power-down | vdd, vref and vret currents below (rows power_down_*) |
+| Wake-up | pd falling restores the bias and closes the series switch at once, with out parked and code 0. At least 1 us later ({{UNPARK}} us) out is unparked and about 100 ns after that the code is released, so out settles within 0.5 LSB of the code's level {{WAKE}} us after pd falls |
+| dvdd absent | the same power-down, with the registers' outputs ignored |
+| Power-on | the hold keeps the power-down state until the gate rail is up, then a normal wake-up follows if pd is low and dvdd present |
+
+Apply vdd and dvdd in either order, and the references (vref, vcm, vret and ibias) only once vdd is at its level. With the references up while vdd is still at 0 V, out sits at 0.70 V and vret feeds 9.6 uA into the vdd pin through the feedback resistor's feet and the output stage's drain, and nothing into vref, since the series switch is open. When vdd then ramps from 0 to 3.3 V in 10 us with pd low and the code at 0, out rises to 1.97 V (7.0 us into the ramp), falls to 0.76 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, `signoff sim benches/power_up.toml power_up --corner tt` on commit 1127cc5). In the supply order above, none of that happens: the power_on rows hold the lowest leg foot and summing node within 0.3 V of vret and out between vret - 0.5 V and 2.45 V from zero until the code is released, with pd low or open, dvdd first or last, on vdd ramps of 10 us and 1 ms. The undriven case was run with 1 pF on pd, and the internal 3.2 pF lifts pd with a fast vdd ramp against that.
+
+At each wake-up the ladder, which floats at vret in power-down, is pulled down to vref through the series switch, so vref sees a short pulse of up to {{VREFPEAK}} uA on top of its 100 uA (row power_on_vref_peak). The series switch adds its on-resistance to vref's source resistance, {{SERIES}} Ohm over the corners from -40 to 125 C, about a third of an LSB of gain error at most, and the model's vref resistance takes the figure that the model extraction measures at each corner.
 
 ## Characteristics
 
@@ -100,6 +118,16 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Whole circuit, output against its static value | registers load 0, 1023, a trim, an offset code, 512 and 0 | at most 0.5 LSB (P) |
 | Whole circuit, wrong register or shifter outputs | after reset and after each load | none (P) |
 | Registers and shifters alone, outputs that differ with a ten times smaller time step | the whole circuit's loads | none (P) |
+| vdd, vref and vret current in power-down | pd high, dvdd up or down | at most 1 uA each (P) |
+| Out less vcm in power-down | steady | at most 50 mV (P) |
+| Lowest leg foot or summing node less vret | pd entry and power-down, wake-up until the code's release, and power-on from zero | at least -0.3 V (P) |
+| Wake-up, pd falling to out within 0.5 LSB | codes 1023 and 512 | at most 10 us (P) |
+| Out through wake-up and power-on | | vret - 0.5 V to 2.45 V (P) |
+| pd pull-up current | pd held low | at most 1 uA (P) |
+| Bias's return to out unparked, and to the code's release over pd pulses of 50 ns to 3.4 us | power control alone | at least 1 us (P) |
+| dvdd-present threshold | dvdd rising, power control alone | 0.9 to 1.45 V (P) |
+| Rail hold threshold, vgate - vret | power control alone | 0.3 to 1.2 V (P) |
+| Shifter outputs not at their reset value | power-up and pd entry, every input opposite, 5 mismatch samples a corner | none (P) |
 | Register logic, testbench failures and unknown outputs after reset | Icarus | none (S) |
 | Register logic, setup and hold slack | routed, slow libraries at 100 C and -40 C and the fast library, 5 % derate | at least 0 (S) |
 | Register logic, routing violations | detailed routing | none (S) |

@@ -94,3 +94,13 @@ For the samples that had no fallback and kept their trim codes, the largest chan
 - Extraction: five operating points of 24 to 34 iterations, 2 to 3 s in all once none falls back.
 - model_trimmed and model_untrimmed: 1.6 s each, three iterations an operating point of the network model; nothing worth changing.
 - Ramp: `signoff sim signoff/dac.toml ramp --corner tt --out build/ramp_before` (deck of commit 3493ee5) took 237 s of user time and `--out build/ramp_after` on commit a70d500 203 s. Its 1024 outputs moved by at most 0.052 uV, and INL and DNL stayed 0.0167 and 0.0052 LSB. Both runs needed gmin stepping at two or three points, which completed.
+
+# CI time with the offset trim, the first stage and the power modes
+
+## What was run
+
+The clean-clone CI run of commit fea948d (the offset trim, the cascode mirror and the glitch measure, empty HOME, 8 cores) took 28 min 30 s of wall time and 11,259 s of CPU (10,896 s user and 363 s system, /usr/bin/time), against 12,100 s for the integration work. Every row of its spec group was met, but it ended in SIGNOFF FAIL, because the compensation-slip fault's patch no longer applied to the op-amp's netlist, which the offset trim had changed. The patch was written again on the present netlist, and tests/test_faults.py now checks that every planted fault's patch applies and begins as a deliberate test bug.
+
+The offset search that measures 18 offset codes in place of 64 (commit 30b7bbb) is what kept the CPU time from growing with the offset trim: the trim deck took 11.8 s rather than 21.8 s at tt.
+
+{{POWER_MODES_RUN}}

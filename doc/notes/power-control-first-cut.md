@@ -31,3 +31,9 @@ Fix: a 3.2 pF MIM capacitor from vdd to pd lifts an undriven pd with the ramp (t
 A second hold term compared vdd with vcm through a small PMOS with its gate on vcm, so that the hold would end only once the op-amp's input pair had its headroom. Its node, held by a few tens of nA, made the operating point of the whole DAC fall back to a transient one at ss_hot in the settling bench and at ss_cold in the power_modes bench. ngspice's gmin steps shunt every node, so a node held by nA sits near vss until the last steps. Where vss on such a node meant "hold", the whole DAC switched from its power-down state to normal operation between two gmin steps, and the stepping failed. Nodesets for every node of the block, a higher gmin, KLU and more iterations each helped one deck and broke another. Turning the headroom node's polarity round through a mirror was not enough either, since its pull-up and the mirror then raced each other through the steps.
 
 Fix: every weak node of the block sits where normal operation wants it when pulled to vss (the replica's drain, the detector's node, and the delays, whose capacitors now fill when the bias is cut and drain while it runs). The headroom term is gone, and the supply order that the datasheet gives (the references only once vdd is up) covers its case. Without it the operating points of the failing decks converged (settling at ss_hot and power_modes at ss_cold, ss_hot, ff_cold and tt, by hand from their run folders).
+
+## The rail hold inside the operating point at each code
+
+With the replica switch's gate on the gate rail itself, every DC sweep of the whole DAC needed gmin steps at almost every new code, and the trim deck of one linearity run took 202 s of CPU against about 12 s before (tt sample 1 of the clean-clone CI run of commit 1127cc5, stopped after 50 minutes with 90 of the 141 linearity runs started). A short deck of the trim deck's first sweep took 67 s with the power control and 8 s with its outputs held by sources, and 10 s with only the rail hold's outputs held. The rail carries the decoder's drivers, so within each Newton iteration a change of code moved the rail, the hold's Schmitt trigger answered with the whole power-down state, and the iteration could not settle. A longer replica, a degenerated one, a plain inverter for the Schmitt trigger and more iterations did not help.
+
+Fix: the replica's gate takes its own copy of the rail, 330 kOhm into 8 pF from vdd, the rail's 2.6 us time constant with no load on it. At power-up it rises as the rail does, which is what the hold is for, and the loop through the DAC is gone. The same short deck took 14 s, and the linearity bench at ss_cold with no samples took 69 s with no gmin step in its trim deck.
