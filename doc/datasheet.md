@@ -15,11 +15,11 @@ The analog macro dac10:
 | vdd | supply | 3.0 to 3.6 V | | analog, decoder and level-shifter supply |
 | dvdd | supply | 1.62 to 1.98 V | | input side of the level shifters |
 | vss | ground | 0 V | | ground and substrate |
-| vref | input | 0.4 V | at most 10 Ohm | top of the ladder through the series switch ({{SERIES}} Ohm over the corners), sinks a constant 100 uA and about 1 uA from the offset-trim string, nothing in power-down |
+| vref | input | 0.4 V | at most 10 Ohm | top of the ladder through the series switch (2.1 to 4.7 Ohm over the corners), sinks a constant 100 uA and about 1 uA from the offset-trim string, nothing in power-down |
 | vcm | input | 1.4 V, within +-1.5 mV of vret, held after the trim | | op-amp non-inverting input, no DC current |
 | vret | input | 1.4 V | at most 1 Ohm with its wiring | return of the steered-away current (0 to 100 uA with the code), top of the offset-trim string (about 1 uA), the switches' isolated p-well and deep n-well, and the n-well of the offset-trim switches |
 | ibias | input | 10 uA | | bias current into a diode-connected NMOS, held at vss in power-down |
-| pd | input | vdd CMOS, or open | vdd-level or open-drain driver | power-down while high or open. An internal pull-up of {{PULLUP}} uA and 3.2 pF to vdd hold it high when undriven |
+| pd | input | vdd CMOS, or open | vdd-level or open-drain driver | power-down while high or open. An internal pull-up of 0.17 to 0.55 uA and 3.2 pF to vdd hold it high when undriven |
 | code[9:0] | input | dvdd CMOS, static | | through level shifters, code[9:7] to the decoder, code[6:0] to the binary legs |
 | trim1[3:0] to trim7[3:0] | input | dvdd CMOS, static | | through level shifters, trim of each thermometer leg, nominal code 7 |
 | offset[5:0] | input | dvdd CMOS, static | | through level shifters, op-amp offset trim, middle code 32 |
@@ -55,16 +55,18 @@ pd high, or left open, powers the DAC down. So does dvdd below about 1.1 V (1.02
 
 | Signal or transition | Behaviour |
 |---|---|
-| pd | vdd-level input. Logic on dvdd cannot drive it: while dvdd is down its drain diode would clamp pd near 0.6 V, which reads low, and its 1.62 V high does not read high against vdd at 3.6 V. Use a vdd-level or open-drain driver. The pull-up draws {{PULLUP}} uA from vdd while pd is held low |
-| Entry | pd rising forces code 0 at once. About 2 us later ({{ENTRY}} us over the corners), when out has settled at vcm, the bias is cut, out parked and the series switch opened. A pd pulse shorter than that only forces code 0 and lets it go again |
+| pd | vdd-level input. Logic on dvdd cannot drive it: while dvdd is down its drain diode would clamp pd near 0.6 V, which reads low, and its 1.62 V high does not read high against vdd at 3.6 V. Use a vdd-level or open-drain driver. The pull-up draws 0.17 to 0.55 uA from vdd while pd is held low |
+| Entry | pd rising forces code 0 at once. About 2 us later (1.6 to 2.6 us over the corners), when out has settled at vcm, the bias is cut, out parked and the series switch opened. A pd pulse shorter than that only forces code 0 and lets it go again |
 | Power-down | vdd, vref and vret currents below (rows power_down_*) |
-| Wake-up | pd falling restores the bias and closes the series switch at once, with out parked and code 0. At least 1 us later ({{UNPARK}} us) out is unparked and about 100 ns after that the code is released, so out settles within 0.5 LSB of the code's level {{WAKE}} us after pd falls |
+| Wake-up | pd falling restores the bias and closes the series switch at once, with out parked and code 0. At least 1 us later (1.6 to 2.5 us) out is unparked and about 100 ns after that the code is released, so out settles within 0.5 LSB of the code's level 2.0 to 3.7 us after pd falls |
 | dvdd absent | the same power-down, with the registers' outputs ignored |
 | Power-on | the hold keeps the power-down state until the gate rail is up, then a normal wake-up follows if pd is low and dvdd present |
 
+The figures in this section without a run of their own are the worst over the five corners in the CI run of commit c4b7a47.
+
 Apply vdd and dvdd in either order, and the references (vref, vcm, vret and ibias) only once vdd is at its level. With the references up while vdd is still at 0 V, out sits at 0.70 V and vret feeds 9.6 uA into the vdd pin through the feedback resistor's feet and the output stage's drain, and nothing into vref, since the series switch is open. When vdd then ramps from 0 to 3.3 V in 10 us with pd low and the code at 0, out rises to 1.97 V (7.0 us into the ramp), falls to 0.76 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, `signoff sim benches/power_up.toml power_up --corner tt` on commit 1127cc5). In the supply order above, none of that happens: the power_on rows hold the lowest leg foot and summing node within 0.3 V of vret and out between vret - 0.5 V and 2.45 V from zero until the code is released, with pd low or open, dvdd first or last, on vdd ramps of 10 us and 1 ms. The undriven case was run with 1 pF on pd, and the internal 3.2 pF lifts pd with a fast vdd ramp against that.
 
-At each wake-up the ladder, which floats at vret in power-down, is pulled down to vref through the series switch, so vref sees a short pulse of up to {{VREFPEAK}} uA on top of its 100 uA (row power_on_vref_peak). The series switch adds its on-resistance to vref's source resistance, {{SERIES}} Ohm over the corners from -40 to 125 C, about a third of an LSB of gain error at most, and the model's vref resistance takes the figure that the model extraction measures at each corner.
+At each wake-up the ladder, which floats at vret in power-down, is pulled down to vref through the series switch, so vref sees a short pulse of up to 1255 uA on top of its 100 uA (row power_on_vref_peak). The series switch adds its on-resistance to vref's source resistance, 2.1 to 4.7 Ohm over the corners from -40 to 125 C, about a third of an LSB of gain error at most, and the model's vref resistance takes the figure that the model extraction measures at each corner.
 
 ## Characteristics
 
