@@ -107,4 +107,4 @@ The offset search that measures 18 offset codes in place of 64 (commit 30b7bbb) 
 
 The first clean-clone run with the power modes (commit 1127cc5) was stopped after 50 minutes, with 90 of the 141 linearity runs started: each trim deck took about 200 s of CPU against about 12 s, because the rail hold closed a loop through the DAC that each new code's operating point could not solve without gmin steps (doc/notes/power-control-first-cut.md). With the rail hold on its own copy of the rail, the clean-clone run of commit c4b7a47 (empty HOME, 8 cores) took 51 min 12 s of wall time and 23,133 s of CPU (22,746 s user and 387 s system). Its spec group took 2864 s against 1559 s, and its four faults 142 s. That is over the 20,000 s budget, and over the 30 minutes that CI aims at, though within the 120 minutes that a CI run may take on 8 cores. It ended in SIGNOFF FAIL, with model_agreement's sweep of all 1024 codes past its 600 s limit in both runs.
 
-Two causes are known. The DC sweeps of the whole DAC still take longer with the power control than without it (14 s against 8 s for a short sweep of the trim deck), and that falls on every trim, extraction and all-code deck. And the new benches add runs: power_on runs 8 cases at each of the five corners, forced_state 5 samples at each corner. The next step is to find what in the power control still costs Newton iterations at each code, before any bench is added.
+Two causes are known. The all-code DC sweeps of the whole DAC take longer with the power control than without it: the first 64 codes of the agreement bench's sweep took 30 s of CPU against 19 s with the power control's outputs held by sources, on an idle machine, with or without hysteresis in its Schmitt triggers. The first sweep of a trim deck took 8.8 s against 7.6 s, so the trim decks are not the cause. Without the fixture's rshunt the same 64 codes took 65 s and needed gmin steps at ten of them. And the new benches add runs: power_on runs 8 cases at each of the five corners, forced_state 5 samples at each corner. The next step is to find what in the power control still costs Newton iterations at each code, before any bench is added.

@@ -36,4 +36,4 @@ Fix: every weak node of the block sits where normal operation wants it when pull
 
 With the replica switch's gate on the gate rail itself, every DC sweep of the whole DAC needed gmin steps at almost every new code, and the trim deck of one linearity run took 202 s of CPU against about 12 s before (tt sample 1 of the clean-clone CI run of commit 1127cc5, stopped after 50 minutes with 90 of the 141 linearity runs started). A short deck of the trim deck's first sweep took 67 s with the power control and 8 s with its outputs held by sources, and 10 s with only the rail hold's outputs held. The rail carries the decoder's drivers, so within each Newton iteration a change of code moved the rail, the hold's Schmitt trigger answered with the whole power-down state, and the iteration could not settle. A longer replica, a degenerated one, a plain inverter for the Schmitt trigger and more iterations did not help.
 
-Fix: the replica's gate takes its own copy of the rail, 330 kOhm into 8 pF from vdd, the rail's 2.6 us time constant with no load on it. At power-up it rises as the rail does, which is what the hold is for, and the loop through the DAC is gone. The same short deck took 14 s, and the linearity bench at ss_cold with no samples took 69 s with no gmin step in its trim deck.
+Fix: the replica's gate takes its own copy of the rail, 330 kOhm into 8 pF from vdd, the rail's 2.6 us time constant with no load on it. At power-up it rises as the rail does, which is what the hold is for, and the loop through the DAC is gone. The same short deck took 14 s while CI ran beside it and 8.8 s on an idle machine, against 7.6 s with the power control's outputs held by sources, and the linearity bench at ss_cold with no samples took 69 s with no gmin step in its trim deck.
