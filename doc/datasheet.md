@@ -62,9 +62,9 @@ pd high, or left open, powers the DAC down. So does dvdd below about 1.1 V (1.02
 | dvdd absent | the same power-down, with the registers' outputs ignored |
 | Power-on | the hold keeps the power-down state until the gate rail is up, then a normal wake-up follows if pd is low and dvdd present |
 
-The figures in this section without a run of their own are the worst over the five corners in the CI run of commit c4b7a47.
+The figures in this section without a run of their own are the worst over the five corners in the CI run of commit c4b7a47, on transistors with the ladder core extracted and the other blocks from their schematics.
 
-Apply vdd and dvdd in either order, and the references (vref, vcm, vret and ibias) only once vdd is at its level. With the references up while vdd is still at 0 V, out sits at 0.70 V and vret feeds 9.6 uA into the vdd pin through the feedback resistor's feet and the output stage's drain, and nothing into vref, since the series switch is open. When vdd then ramps from 0 to 3.3 V in 10 us with pd low and the code at 0, out rises to 1.97 V (7.0 us into the ramp), falls to 0.76 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, `signoff sim benches/power_up.toml power_up --corner tt` on commit 1127cc5). In the supply order above, none of that happens: the power_on rows hold the lowest leg foot and summing node within 0.3 V of vret and out between vret - 0.5 V and 2.45 V from zero until the code is released, with pd low or open, dvdd first or last, on vdd ramps of 10 us and 1 ms. The undriven case was run with 1 pF on pd, and the internal 3.2 pF lifts pd with a fast vdd ramp against that.
+Apply vdd and dvdd in either order, and the references (vref, vcm, vret and ibias) only once vdd is at its level. With the references up while vdd is still at 0 V, out sits at 0.70 V and vret feeds 9.6 uA into the vdd pin through the feedback resistor's feet and the output stage's drain, and nothing into vref, since the series switch is open. When vdd then ramps from 0 to 3.3 V in 10 us with pd low and the code at 0, out rises to 1.97 V (7.0 us into the ramp), falls to 0.76 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, extracted core, `signoff sim benches/power_up.toml power_up --corner tt` on commit 1127cc5). In the supply order above, none of that happens: the power_on rows hold the lowest leg foot and summing node within 0.3 V of vret and out between vret - 0.5 V and 2.45 V from zero until the code is released, with pd low or open, dvdd first or last, on vdd ramps of 10 us and 1 ms. The undriven case was run with 1 pF on pd, and the internal 3.2 pF lifts pd with a fast vdd ramp against that.
 
 At each wake-up the ladder, which floats at vret in power-down, is pulled down to vref through the series switch, so vref sees a short pulse of up to 1255 uA on top of its 100 uA (row power_on_vref_peak). The series switch adds its on-resistance to vref's source resistance, 2.1 to 4.7 Ohm over the corners from -40 to 125 C, about a third of an LSB of gain error at most, and the model's vref resistance takes the figure that the model extraction measures at each corner.
 
