@@ -141,10 +141,14 @@ def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=N
     return "\n".join(lines) + "\n"
 
 
+# the parameter that carries the vref series switch's resistance, which is no part of the model card
+VREF_SERIES = "vref_series"
+
+
 def model_card(parameters, vref_resistance):
     """The model card's values, and vref's source resistance with the series switch of the parameters added."""
-    values = " ".join(f"{name}={value:.12g}" for name, value in parameters.items() if name != "vref_series")
-    return values, vref_resistance + parameters.get("vref_series", 0.0)
+    values = " ".join(f"{name}={value:.12g}" for name, value in parameters.items() if name != VREF_SERIES)
+    return values, vref_resistance + parameters.get(VREF_SERIES, 0.0)
 
 
 def model_deck(title, parameters, control, vref_resistance=10, vcm_resistance=10, vret_resistance=1, vcm_offset=0.0):

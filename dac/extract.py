@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ladder
-from .deck import print_value, set_code, set_offset, set_trims
+from .deck import VREF_SERIES, print_value, set_code, set_offset, set_trims
 from .metrics import MeasurementError
 from .trim import OFFSET_CODES, OFFSET_NOMINAL
 
@@ -22,7 +22,7 @@ CELL = "dac_core"
 CORE = "xdut.xloop.xcore."
 # The core's vref is the ladder's side of the vref series switch, whose resistance is taken apart as SERIES.
 PORTS = {"vref": "xdut.xloop.vref_ladder", "vret": "vret", "sum": "xdut.sum", "out": "out", "vcm": "vcm"}
-SERIES = "vref_series"
+SERIES = VREF_SERIES
 OPAMP_CODES = (0, 512, 1023)
 UNIT = "sky130_fd_pr__res_high_po_1p41"
 TRIM = "sky130_fd_pr__res_high_po_0p35"
