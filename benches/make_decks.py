@@ -261,9 +261,9 @@ def power_modes():
     return lines
 
 
-# Power-on: vdd ramps from 0 after POWER_ON_START, then the references rise over POWER_ON_REFERENCES, as the
-# datasheet's supply order asks. dvdd comes first, or POWER_ON_DVDD after the references, and pd is tied low or
-# left open on 1 pF.
+# Power-on: vdd ramps from 0 after POWER_ON_START, then the references rise over POWER_ON_REFERENCES. dvdd comes
+# first, or POWER_ON_DVDD after the references, and pd is tied low or left open on 1 pF. With pd low and dvdd
+# first the code is released before the references rise, and the rows end at that release.
 POWER_ON_START = 1e-6
 POWER_ON_REFERENCES = 2e-6
 POWER_ON_DVDD = 1e-6

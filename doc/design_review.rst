@@ -512,7 +512,7 @@ One reviewer who had no part in the plan read the specification, the architectur
    * - P1
      - The hold ends power-down as soon as the rail clears vret by a unit switch's threshold. On a 1 ms vdd ramp with the references up that comes at vdd of 1.83 V (ff, 125 C) to 2.32 V (ss, -40 C), where the op-amp's PMOS pair has no headroom (it needs vdd of about 2.45 to 2.85 V). At ff, 125 C and code 1023 the summing node would sit 0.33 V below vret for about 190 us.
      - serious
-     - The supply order: vdd and dvdd in either order, and the references only once vdd is at its level, as the datasheet asks. With the references at 0 V while vdd ramps, the ladder carries no current when the hold ends, and once they rise the op-amp has its headroom. A second hold term, vdd against vcm from a small PMOS with its gate on vcm, was built first and taken out again, because its weak node made the whole DAC's operating point fail its gmin steps at ss_cold and ss_hot (doc/notes/power-control-first-cut.md). Falling vdd with the references up is outside the operating conditions in the same way.
+     - The supply order: vdd and dvdd in either order, and the references only once vdd is at its level, with pd held high until they are up (row P10), as the datasheet asks. With the references at 0 V while vdd ramps, the ladder carries no current when the hold ends, and once they rise the op-amp has its headroom. A second hold term, vdd against vcm from a small PMOS with its gate on vcm, was built first and taken out again, because its weak node made the whole DAC's operating point fail its gmin steps at ss_cold and ss_hot (doc/notes/power-control-first-cut.md). Falling vdd with the references up is outside the operating conditions in the same way.
      - Rows power_on_lowest, power_on_out_low and power_on_out_high on 10 us and 1 ms ramps at every corner, references after vdd, and power_hold_rail for the rail term.
    * - P2
      - The replica's drain swings between vret and vdd, not vss and vdd, so a Schmitt trigger on it never sees a low input. At 1.405 V it does not switch at four of five corners and draws 11 to 56 uA, also through power-down.
@@ -554,6 +554,11 @@ One reviewer who had no part in the plan read the specification, the architectur
      - serious
      - A 3.2 pF MIM capacitor from vdd to pd lifts an undriven pd with the ramp, and the datasheet limits the pin's own capacitance (doc/notes/power-control-first-cut.md).
      - Rows power_on_lowest, power_on_out_low and power_on_out_high with pd open, on 10 us and 1 ms ramps, either supply first.
+   * - P10
+     - With dvdd up, the hold releases the code before the references rise, and they pull out and the summing node below their limits.
+     - serious
+     - pd high until the references are up.
+     - Nothing. The power_on rows end at the release.
 
 Three details were built differently from the plan. Entry waits about 2 us (1.6 to 2.5 us over the corners), not 100 ns, before the bias is cut, out parked and the series switch opened, so that out has settled at vcm when the park switch closes. A park switch of 40 um closing on an output still near 2.4 V would pull it down in a few ns and couple about half of that step into the summing node through the feedback capacitor. A pd pulse shorter than that delay therefore only forces code 0 and lets it go again, with the bias, the series switch and the output untouched. The series switch closes with the bias (connect is bias_on buffered), since at code 0 and with out parked nothing can pull the summing node. Each long device is a stack of 0.42/20 um devices, the longest that the simulation models bin. And the rail hold's replica takes its gate from an unloaded copy of the rail with the same time constant, not from the rail.
 

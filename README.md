@@ -37,7 +37,7 @@ The analog macro dac10 takes its references from the bench or the chip as follow
 | vcm | 1.4 V, within +-1.5 mV of vret, held after the trim | | none |
 | vret | 1.4 V | at most 1 Ohm with its wiring | 0 to 100 uA with the code, and about 1 uA of the offset-trim string |
 | ibias | 10 uA | | 10 uA |
-| pd | vdd CMOS or open-drain, high or open for power-down | | the pull-up's 0.17 to 0.55 uA while held low |
+| pd | vdd CMOS or open-drain, high or open for power-down, held high at power-on until the references are up | | the pull-up's 0.17 to 0.55 uA while held low |
 
 ## Results
 

@@ -64,7 +64,11 @@ pd high, or left open, powers the DAC down. So does dvdd below about 1.1 V (1.02
 
 The figures in this section without a run of their own are the worst over the five corners in the CI run of commit c4b7a47, on transistors with the ladder core extracted and the other blocks from their schematics.
 
-Apply vdd and dvdd in either order, and the references (vref, vcm, vret and ibias) only once vdd is at its level. With the references up while vdd is still at 0 V, out sits at 0.70 V and vret feeds 9.6 uA into the vdd pin through the feedback resistor's feet and the output stage's drain, and nothing into vref, since the series switch is open. When vdd then ramps from 0 to 3.3 V in 10 us with pd low and the code at 0, out rises to 1.97 V (7.0 us into the ramp), falls to 0.76 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, extracted core, `signoff sim benches/power_up.toml power_up --corner tt` on commit 1127cc5). In the supply order above, none of that happens: the power_on rows hold the lowest leg foot and summing node within 0.3 V of vret and out between vret - 0.5 V and 2.45 V from zero until the code is released, with pd low or open, dvdd first or last, on vdd ramps of 10 us and 1 ms. The undriven case was run with 1 pF on pd, and the internal 3.2 pF lifts pd with a fast vdd ramp against that.
+Apply vdd and dvdd in either order, and the references (vref, vcm, vret and ibias) only once vdd is at its level. Hold pd high from the start until the references are up. The power-on hold compares the gate rail with vret, which is still at 0 V before the references arrive, so with dvdd present the hold releases the code as soon as vdd is up. References that rise after that release meet a running loop. They pull out below vret - 0.5 V and the summing node more than 0.3 V below vret until they have settled, and this case fails the power-on limits of the Characteristics table.
+
+With the references up while vdd is still at 0 V, out sits at 0.70 V and vret feeds 9.6 uA into the vdd pin through the feedback resistor's feet and the output stage's drain, and nothing into vref, since the series switch is open. When vdd then ramps from 0 to 3.3 V in 10 us with pd low and the code at 0, out rises to 1.97 V (7.0 us into the ramp), falls to 0.76 V and settles within 0.5 LSB of 1.40 V 10.1 us after the ramp starts (power_up deck at tt, extracted core, `signoff sim benches/power_up.toml power_up --corner tt` on commit 1127cc5).
+
+The power_on rows run power-on from zero at every corner, with the references rising after vdd, pd low or open, dvdd first or last, and vdd ramps of 10 us and 1 ms. From zero until the code is released, where each row ends, they hold the lowest leg foot and summing node within 0.3 V of vret and out between vret - 0.5 V and 2.45 V. These limits hold through the whole power-on when pd is held high until the references are up (as with pd open), or when the references are up before the code is released (as with dvdd last). With pd low and dvdd first the code is released before the references rise, so those cases end before the case above and do not show it. The undriven case was run with 1 pF on pd, and the internal 3.2 pF lifts pd with a fast vdd ramp against that.
 
 At each wake-up the ladder, which floats at vret in power-down, is pulled down to vref through the series switch, so vref sees a short pulse of up to 1255 uA on top of its 100 uA (row power_on_vref_peak). The series switch adds its on-resistance to vref's source resistance, 2.1 to 4.7 Ohm over the corners from -40 to 125 C, about a third of an LSB of gain error at most, and the model's vref resistance takes the figure that the model extraction measures at each corner.
 
@@ -122,9 +126,9 @@ The table gives each characteristic with its limit, which holds at every corner 
 | Registers and shifters alone, outputs that differ with a ten times smaller time step | the whole circuit's loads | none (P) |
 | vdd, vref and vret current in power-down | pd high, dvdd up or down | at most 1 uA each (P) |
 | Out less vcm in power-down | steady | at most 50 mV (P) |
-| Lowest leg foot or summing node less vret | pd entry and power-down, wake-up until the code's release, and power-on from zero | at least -0.3 V (P) |
+| Lowest leg foot or summing node less vret | pd entry and power-down, wake-up until the code's release, and power-on from zero with pd high until the references are up or the references up before the code's release | at least -0.3 V (P) |
 | Wake-up, pd falling to out within 0.5 LSB | codes 1023 and 512 | at most 10 us (P) |
-| Out through wake-up and power-on | | vret - 0.5 V to 2.45 V (P) |
+| Out through wake-up and power-on | power-on with pd high until the references are up or the references up before the code's release | vret - 0.5 V to 2.45 V (P) |
 | pd pull-up current | pd held low | at most 1 uA (P) |
 | Bias's return to out unparked, and to the code's release over pd pulses of 50 ns to 3.4 us | power control alone | at least 1 us (P) |
 | dvdd-present threshold | dvdd rising, power control alone | 0.9 to 1.45 V (P) |

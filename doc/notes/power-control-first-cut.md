@@ -30,7 +30,7 @@ Fix: a 3.2 pF MIM capacitor from vdd to pd lifts an undriven pd with the ramp (t
 
 A second hold term compared vdd with vcm through a small PMOS with its gate on vcm, so that the hold would end only once the op-amp's input pair had its headroom. Its node, held by a few tens of nA, made the operating point of the whole DAC fall back to a transient one at ss_hot in the settling bench and at ss_cold in the power_modes bench. ngspice's gmin steps shunt every node, so a node held by nA sits near vss until the last steps. Where vss on such a node meant "hold", the whole DAC switched from its power-down state to normal operation between two gmin steps, and the stepping failed. Nodesets for every node of the block, a higher gmin, KLU and more iterations each helped one deck and broke another. Turning the headroom node's polarity round through a mirror was not enough either, since its pull-up and the mirror then raced each other through the steps.
 
-Fix: every weak node of the block sits where normal operation wants it when pulled to vss (the replica's drain, the detector's node, and the delays, whose capacitors now fill when the bias is cut and drain while it runs). The headroom term is gone, and the supply order that the datasheet gives (the references only once vdd is up) covers its case. Without it the operating points of the failing decks converged (settling at ss_hot and power_modes at ss_cold, ss_hot, ff_cold and tt, by hand from their run folders).
+Fix: every weak node of the block sits where normal operation wants it when pulled to vss (the replica's drain, the detector's node, and the delays, whose capacitors now fill when the bias is cut and drain while it runs). The headroom term is gone, and the supply order that the datasheet gives (the references only once vdd is up, with pd held high until they are) covers its case. Without it the operating points of the failing decks converged (settling at ss_hot and power_modes at ss_cold, ss_hot, ff_cold and tt, by hand from their run folders).
 
 ## The rail hold inside the operating point at each code
 
