@@ -109,8 +109,10 @@ The first clean-clone run with the power modes (commit 1127cc5) was stopped afte
 
 Two causes are known. The all-code DC sweeps of the whole DAC take longer with the power control than without it: the first 64 codes of the agreement bench's sweep took 30 s of CPU against 19 s with the power control's outputs held by sources, on an idle machine, with or without hysteresis in its Schmitt triggers. The first sweep of a trim deck took 8.8 s against 7.6 s, so the trim decks are not the cause. Without the fixture's rshunt the same 64 codes took 65 s and needed gmin steps at ten of them. And the new benches add runs: power_on runs 8 cases at each of the five corners, forced_state 5 samples at each corner. The next step is to find what in the power control still costs Newton iterations at each code, before any bench is added.
 
-## The clean-clone run of commit 2cc5784
+## The clean-clone runs of commits 2cc5784 and d130ae0
 
 The clean-clone CI run of commit 2cc5784, whose circuits, benches and decks are those of c4b7a47 (the commits between change documents and where one parameter name is defined), took 1 h 30 min 38 s of wall time and 40,472 s of CPU (39,933 s user and 539 s system) on 8 cores with an empty HOME. That is twice the 20,000 s budget. It ended in SIGNOFF FAIL on dac.toml with 66 of the 71 spec items met, and every failure was a time-out. The all-code sweep of model_agreement ran past 600 s at both samples, as it did in the c4b7a47 run. The ramp had not finished after 30 minutes, and the trim deck of linearity at ss_hot sample 3 ran past 600 s, which left inl_trimmed, dnl_trimmed and offset_trimmed without one of their 100 values. The four planted faults were caught, and dac_core.toml ended in SIGNOFF PASS.
 
 The same decks took about 1.75 times the CPU time of the c4b7a47 run, and the time-outs do not come from the load of CI alone. With the machine otherwise idle, `signoff sim signoff/dac.toml agreement --corner tt` and `signoff sim signoff/dac.toml ramp --corner tt` were run side by side. The agreement bench's all-code sweep again ran past 600 s (1016 s of wall time for the bench), and the ramp, which is also the main job of `make`, had not finished after 30 minutes (1774 s of user time), with 183 dynamic gmin steppings in its log against 193 in CI. A trim deck of tt sample 1, run again by hand from its folder, took 46 and 72 s of wall time. The DC sweeps of the whole DAC are still the cost to remove, before any bench is added.
+
+The last clean-clone run, of commit d130ae0 (which adds only this section's first two paragraphs and a sentence of signoff/pending), ran with the shared folder beside the clone, an empty HOME and CI=true. It took 1 h 12 min 23 s of wall time and 32,829 s of CPU (32,338 s user and 491 s system), over the 20,000 s budget. The lock comparison passed, and dac.toml ended in SIGNOFF FAIL with 69 of the 71 spec items met: the ramp again had not finished after 30 minutes, and model_agreement's all-code sweep ran past 600 s at both samples. Every linearity run gave its value this time, the four planted faults were caught, and dac_core.toml ended in SIGNOFF PASS.
