@@ -3,9 +3,11 @@
 .include fixture.spice
 .include fixture_trim.spice
 .option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu gmin=1e-11
-* The DC decks' convergence aids of dac/deck.py (DC_AIDS and start_guess): a junction gmin of 1e-11 S,
-* and out at code 0's level for the sweep's first point (doc/notes/ci-time.md).
+* The DC decks' convergence aids of dac/deck.py (DC_AIDS, start_guess and POWER_GUESS): a junction
+* gmin of 1e-11 S, out at code 0's level for the sweep's first point, and the power control's
+* outputs in normal operation at every code (doc/notes/ci-time.md).
 .nodeset v(out)=1.4
+.nodeset v(xdut.xloop.force)=0 v(xdut.xloop.force_n)={vdd} v(xdut.xloop.cut)=0 v(xdut.xloop.cut_n)={vdd}
 
 xdut vdd dvdd 0 vref vcm vret ibias pd out
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0

@@ -14,6 +14,11 @@ OFFSET_BITS = 6
 # the loop wanders off from zero at ff_cold, so the DC decks raise gmin and give out a starting
 # guess (doc/notes/ci-time.md).
 DC_AIDS = "klu gmin=1e-11"
+# Every DC deck holds pd low with dvdd and the references present, where the power control
+# holds force and cut low and their complements at vdd. Given that as a starting guess, each
+# code's operating point of the whole DAC takes about 50 Newton iterations; without it about 330,
+# with gmin steps at one code in four (doc/notes/ci-time.md).
+POWER_GUESS = ".nodeset v(xdut.xloop.force)=0 v(xdut.xloop.force_n)={vdd} v(xdut.xloop.cut)=0 v(xdut.xloop.cut_n)={vdd}"
 VCM = 1.4
 
 
@@ -130,12 +135,13 @@ def transistor_deck(title, header, netlist, vdig, control, conditions=(), pins=N
                     trims=None, dc=True, first_code=0):
     """The whole DAC on its pins. conditions are cards placed after the header, where the last one counts.
     pins are the code pins' cards, by default static sources that set_code alters, and trims the trim pins' cards,
-    by default benches/fixture_trim.spice. A DC deck (dc=True) solves with KLU and DC_AIDS, and its first operating
-    point, at first_code, starts from out at that code's level. dc=False keeps ngspice's default solver and gmin,
+    by default benches/fixture_trim.spice. A DC deck (dc=True) solves with KLU and DC_AIDS, its first operating
+    point, at first_code, starts from out at that code's level, and every point from the power control's outputs
+    in normal operation (POWER_GUESS). dc=False keeps ngspice's default solver and gmin,
     which .noise needs."""
     fixture = fixture_text(return_resistance, vcm_offset)
     trims = (BENCHES / "fixture_trim.spice").read_text() if trims is None else trims
-    options = [f"{PRECISION} {DC_AIDS}", start_guess(first_code, vcm_offset)] if dc else [PRECISION]
+    options = [f"{PRECISION} {DC_AIDS}", start_guess(first_code, vcm_offset), POWER_GUESS] if dc else [PRECISION]
     lines = [f"* {title}", f'.include "{header}"', *conditions, f'.include "{netlist}"', *options,
              top_level(), fixture, trims, *(code_pins() if pins is None else pins), dut(), ".control", "set numdgt=12", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

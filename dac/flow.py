@@ -39,8 +39,8 @@ class Bench:
                 raise SystemExit(f"{path} does not exist")
         self.environment = spice_environment(environment)
 
-    def run(self, deck, name):
-        return spice.run(deck, self.folder, name, environment=self.environment)
+    def run(self, deck, name, timeout=600):
+        return spice.run(deck, self.folder, name, timeout=timeout, environment=self.environment)
 
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -134,12 +134,18 @@ def model_levels(bench, parameters, trim_codes, offset_code, name):
                         vret_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
 
 
+# The sweep of all 1024 codes of the whole DAC took 500 to 650 s at tt alone, with gmin steps at up
+# to 34 codes of a mismatch sample (doc/notes/ci-time.md). Its own limit stays under the 30 minutes
+# that signoff/dac.toml gives the bench.
+ALL_CODES_TIMEOUT = 1500
+
+
 def transistor_levels(bench, trim_codes, offset_code, name):
     vdig = bench.digital_supply
     control = set_trims(trim_codes, vdig) + set_offset(offset_code, vdig) + index_sweep_control(f"{name}.txt")
     deck = transistor_deck(f"All codes on transistors, {name}", bench.header, bench.netlist, vdig, control, pins=index_pins(),
                            return_resistance=bench.return_resistance, vcm_offset=bench.vcm_offset)
-    bench.run(deck, name)
+    bench.run(deck, name, timeout=ALL_CODES_TIMEOUT)
     return sweep_levels(bench.folder / f"{name}.txt")
 
 

@@ -336,7 +336,7 @@ def test_transistor_decks_set_vcm_above_vret():
 
 def options_and_guesses(text):
     """The deck's own .option and .nodeset cards, without those inside the subcircuits of circuits/dac10.spice."""
-    return [line for line in text.splitlines() if line.startswith((".option", ".nodeset v(out)"))]
+    return [line for line in text.splitlines() if line.startswith((".option", ".nodeset v(out)", ".nodeset v(xdut"))]
 
 
 # the fixture's own shunt from every node, which every deck of the whole DAC carries
@@ -347,7 +347,18 @@ FIXTURE_SHUNT = ".option rshunt=1e11"
 def test_dc_decks_carry_the_convergence_aids_and_start_out_at_the_first_code(first_code, vcm_offset, level):
     text = deck.transistor_deck("t", "header.spice", "cells.spice", 1.8, ["op"], vcm_offset=vcm_offset, first_code=first_code)
     assert options_and_guesses(text) == [".option reltol=1e-6 vntol=1e-9 abstol=1e-13 klu gmin=1e-11", f".nodeset v(out)={level}",
-                                         FIXTURE_SHUNT]
+                                         deck.POWER_GUESS, FIXTURE_SHUNT]
+
+
+def test_power_guess_names_the_power_controls_outputs_in_the_dut():
+    # the guess's nodes are nets of dac10_loop, instance xloop of dac10, instance xdut of the decks and the ramp
+    netlist = (deck.CIRCUITS / "dac10.spice").read_text()
+    assert re.search(r"^xpower vdd vss dvdd pd vgate vret vref vref_ladder vcm out force force_n cut cut_n power_control$",
+                     netlist, re.M)
+    assert re.search(r"^xloop vdd dvdd vss ", netlist, re.M) and deck.dut().startswith("xdut ")
+    guesses = dict(re.findall(r"v\(xdut\.xloop\.(\w+)\)=(\S+)", deck.POWER_GUESS))
+    assert guesses == {"force": "0", "force_n": "{vdd}", "cut": "0", "cut_n": "{vdd}"}
+    assert deck.POWER_GUESS in (deck.BENCHES / "ramp.sp").read_text().splitlines()
 
 
 def test_noise_decks_keep_the_default_solver_and_gmin():

@@ -116,3 +116,34 @@ The clean-clone CI run of commit 2cc5784, whose circuits, benches and decks are 
 The same decks took about 1.75 times the CPU time of the c4b7a47 run, and the time-outs do not come from the load of CI alone. With the machine otherwise idle, `signoff sim signoff/dac.toml agreement --corner tt` and `signoff sim signoff/dac.toml ramp --corner tt` were run side by side. The agreement bench's all-code sweep again ran past 600 s (1016 s of wall time for the bench), and the ramp, which is also the main job of `make`, had not finished after 30 minutes (1774 s of user time), with 183 dynamic gmin steppings in its log against 193 in CI. A trim deck of tt sample 1, run again by hand from its folder, took 46 and 72 s of wall time. The DC sweeps of the whole DAC are still the cost to remove, before any bench is added.
 
 The last clean-clone run, of commit d130ae0 (which adds only this section's first two paragraphs and a sentence of signoff/pending), ran with the shared folder beside the clone, an empty HOME and CI=true. It took 1 h 12 min 23 s of wall time and 32,829 s of CPU (32,338 s user and 491 s system), over the 20,000 s budget. The lock comparison passed, and dac.toml ended in SIGNOFF FAIL with 69 of the 71 spec items met: the ramp again had not finished after 30 minutes, and model_agreement's all-code sweep ran past 600 s at both samples. Every linearity run gave its value this time, the four planted faults were caught, and dac_core.toml ended in SIGNOFF PASS.
+
+# The power control's outputs as a starting guess for the DC decks
+
+## What failed
+
+The ramp and the agreement bench's all-code sweep ran past their limits in both clean-clone CI runs above and alone on an idle machine, and the trim deck of one linearity run ran past 600 s. With signoff's ngspice start-up file, the ramp deck of the d130ae0 run, cut to its first 64 codes and ended with `rusage all`, took 20,888 Newton iterations, 326 a code, and dynamic gmin steps at 15 of the 64 codes: 111.9 s of analysis.
+
+## Cause
+
+Each code's operating point had to resolve the power control's outputs again. force, force_n, cut and cut_n come through chains of Schmitt triggers and gates, and force_n feeds the series pull-downs of all 44 shifters. On a deck of the first 16 codes with the schematic core (faster to run), the power control took 2022 iterations and one gmin step; with its four outputs held by sources at their normal-operation levels, 870 and none; with the shifters of before the power modes, which have no forced pull-downs, 731; with the guess below, 868 and none.
+
+Runs by hand need signoff's start-up file (build/signoff/dac/spice/.spiceinit). Without its `ngbehavior=hsa` the same decks took other numbers of iterations (9268 and no gmin step on the 64-code ramp deck) and about 40 s more to read, so figures from such runs do not carry over.
+
+## Tried
+
+- A DC sweep nested under one point of a source that drives nothing, which starts every point from the devices' junction guesses. Without signoff's start-up file it cut the iterations threefold; with it the nested and the plain sweep took the same 20,888 iterations. Not kept.
+- A lower `itl2`, without signoff's start-up file: ngspice raises any limit under 100 to 100, and the counts did not move.
+
+## Fix
+
+Every DC deck of the whole DAC holds pd low with dvdd and the references present, so the power control is in normal operation at each of its points. dac/deck.py gives those decks (trim, extraction, all codes, model_pins, the whole bench's static deck) the starting guess POWER_GUESS, force and cut at 0 and force_n and cut_n at vdd, and benches/ramp.sp carries the same card. A starting guess is released after the first iterations and changes no solution where the solution is unique, as it is in normal operation. The transient and power-mode decks do not carry it.
+
+## Result
+
+The same 64-code ramp deck took 3206 iterations, 50 a code, with no gmin step: 33.8 s of analysis, and its outputs moved by at most 0.2 nV.
+
+`signoff sim signoff/dac.toml linearity --corner tt --samples 2 -j 2`, run beside the ramp and agreement benches, took 153 s of user time and 105 s of wall time, against 605 s and 392 s with the decks before. Its figures are those of the d130ae0 CI run to the printed digit (trimmed INL 0.0617 and 0.0704 LSB at samples 1 and 2). The trim decks' outputs moved by at most 0.18 nV, and the extraction deck's branch resistances by at most 2 parts in 10^8. The gmin steps in the trim decks of the nominal run and of sample 2 went from 19 and 49 to none; sample 1's trim deck took one.
+
+`signoff sim signoff/dac.toml ramp --corner tt`, run beside the other two, finished in 492 s of wall time (489 s of user time), with gmin steps at three codes: INL 0.0192 LSB at code 23 and DNL 0.0142 LSB. Before, it had not finished after 30 minutes.
+
+The agreement bench's all-code sweep at tt sample 1 finished within its 600 s limit with no gmin step; that of sample 2 ran past it, and run again by hand alone it took 634 s, with gmin steps at 34 codes. The last Newton iterate of the first of them (code 5, an operating point from zero with gmin and source stepping and the transient fallback turned off) had vref's ladder side at 251.6 V and the ladder's nodes at about 238 V. A Newton step that lifts that node past the series switch's gate less a threshold turns the switch off, and the node is then held only through the ladder. A guess of 0.4 V on that node let code 5 converge directly, but the whole sweep still took gmin steps at as many codes (15 against 17 by code 598), at others, so it was not kept. The sweep of all codes now has a limit of 1500 s of its own (ALL_CODES_TIMEOUT in dac/flow.py), and the agreement bench 30 minutes a run in signoff/dac.toml, as the whole bench has.
