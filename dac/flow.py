@@ -39,8 +39,9 @@ class Bench:
                 raise SystemExit(f"{path} does not exist")
         self.environment = spice_environment(environment)
 
-    def run(self, deck, name, timeout=600):
-        return spice.run(deck, self.folder, name, timeout=timeout, environment=self.environment)
+    def run(self, deck, name, **options):
+        """spice.run in the bench's folder and environment; options such as timeout go to spice.run."""
+        return spice.run(deck, self.folder, name, environment=self.environment, **options)
 
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
