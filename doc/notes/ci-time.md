@@ -140,6 +140,8 @@ Every DC deck of the whole DAC holds pd low with dvdd and the references present
 
 ## Result
 
+The runs below simulate the ladder core extracted and the other blocks from their schematics, as signoff runs them. The linearity bench's INL figures come from the model fitted to those transistors, the ramp's and the agreement sweep's from the transistors themselves.
+
 The same 64-code ramp deck took 3206 iterations, 50 a code, with no gmin step: 33.8 s of analysis, and its outputs moved by at most 0.2 nV.
 
 `signoff sim signoff/dac.toml linearity --corner tt --samples 2 -j 2`, run beside the ramp and agreement benches, took 153 s of user time and 105 s of wall time, against 605 s and 392 s for the same run without the guess (with the nested sweep above, which made no difference there). Its figures are those of the d130ae0 CI run to the printed digit (trimmed INL 0.0617 and 0.0704 LSB at samples 1 and 2). The trim decks' outputs moved by at most 0.18 nV, and the extraction deck's branch resistances by at most 2 parts in 10^8. The gmin steps in the trim decks of the nominal run and of sample 2 went from 19 and 49 to none; sample 1's trim deck took one.
@@ -149,3 +151,5 @@ The same 64-code ramp deck took 3206 iterations, 50 a code, with no gmin step: 3
 The agreement bench's all-code sweep at tt sample 1 finished within its 600 s limit with no gmin step; that of sample 2 ran past it, and run again by hand alone it took 634 s, with gmin steps at 34 codes. The last Newton iterate of the first of them (code 5, an operating point from zero with gmin and source stepping and the transient fallback turned off) had vref's ladder side at 251.6 V and the ladder's nodes at about 238 V. A Newton step that lifts that node past the series switch's gate less a threshold turns the switch off, and the node is then held only through the ladder. A guess of 0.4 V on that node let code 5 converge directly, but the whole sweep still took gmin steps at as many codes (15 against 17 by code 598), at others, so it was not kept. The sweep of all codes now has a limit of 1500 s of its own (ALL_CODES_TIMEOUT in dac/flow.py), and the agreement bench 30 minutes a run in signoff/dac.toml, as the whole bench has.
 
 The clean-clone CI run of commit 0e5f777, with the shared folder beside the clone, an empty HOME and CI=true, took 46 min 6 s of wall time and 19,990 s of CPU (19,545 s user and 445 s system, /usr/bin/time), within the 20,000 s budget with almost nothing to spare, against 32,829 s for the d130ae0 run. 367 tests passed and the lock comparison passed. dac.toml ended in SIGNOFF PASS, with all 71 spec items met in 2492 s and the four planted faults caught in 184 s; dac_core.toml ended in SIGNOFF PASS. The ramp gave 0.0192 LSB and model_agreement 0.0119 and 0.012 LSB. The 20,000 s budget is meant for the 10-bit and the 12-bit product together, and the 10-bit one alone now takes all of it; the wall time is also over the 30 minutes that CI aims at. The decks must get cheaper still before the 12-bit product adds any.
+
+The last clean-clone run, of commit 05e3e9b (which changes only how Bench.run hands its time-out to spice.run), with the shared folder beside the clone, an empty HOME and CI=true, took 49 min 35 s of wall time and 21,831 s of CPU (21,370 s user and 460 s system). That is 1,831 s over the 20,000 s budget with the same decks as 0e5f777, so the margin of that run was the machine's variation, not a saving. 367 tests and the lock comparison passed, dac.toml ended in SIGNOFF PASS with its 71 spec items met in 2712 s and its four planted faults caught in 181 s, and dac_core.toml in SIGNOFF PASS. CI is over its CPU budget until the decks get cheaper; linearity's trim decks, whole_step and power_on are the largest costs.
